@@ -1,0 +1,196 @@
+Design review findings
+======================
+
+This page is the project's own table of the findings of the design review of
+the architecture, which was carried out on the plan before any design work.
+For every finding you will find the case in which the plan failed, its
+severity, the fix or the reason there is none, and the bench, run or issue that
+covers it. The architecture is the plan with these fixes in place. A status of
+"in the design" means the fix is drawn but the run that covers it does not
+exist yet. A status of "open" means the fix is not built yet, and the issue
+that will build it is named.
+
+Findings R1 to R10
+------------------
+
+.. list-table:: Findings of the design review of the architecture
+   :header-rows: 1
+   :widths: 5 27 8 27 23 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The first plan read the bandwidth in an AC sweep with a DC offset on
+       the RF inputs. The coupling capacitors block that offset, so the
+       transfer is near zero and row 2 reads nothing useful.
+     - high
+     - The bench injects opposite AC currents into ``out_p`` and ``out_n``
+       and reads the -3 dB point of the differential transimpedance.
+     - The ``bandwidth`` bench, and one ``tt`` run with a 10 mV tone
+       amplitude-modulated at 0.1 and 1 times the measured frequency
+       (issue 3).
+     - open, issue 3
+   * - R2
+     - With a unit near 0.5 um wide, the ``dac_msb_half`` fault draws a
+       0.25 um device, below the kit minimum and the smallest model bin. DRC
+       or ngspice would then stop instead of reporting a DNL failure.
+     - high
+     - Every DAC unit is at least 0.84 um wide, so the halved unit stays
+       legal and the faulted mid-scale DNL is about -20 LSB.
+     - The ``dac_msb_half`` fault, which must fail ``spec:dac_dnl`` with a
+       printed DNL, and the unit width of at least 0.84 um in the sizes
+       (issue 2).
+     - run pending
+   * - R3
+     - An nfet coupler with its gate at ``vdd`` and its channel near 1.0 V
+       sits close to its raised threshold at ``tt`` and below it at
+       ``ss_hot`` and the ``ss`` cold crossing. Its capacitance collapses and
+       the gain drops by about 3.5 dB at ``ss_hot`` and over 12 dB at the
+       crossing.
+     - high
+     - Couplers are pfet_01v8 accumulation capacitors with the gate on the RF
+       input and the well, tap, source and drain on the bias node. Driving
+       the quad gates straight from the RF input is allowed instead.
+     - An AC probe of each coupler at all five corners and the ``ss`` cold
+       crossing, and the ``gain`` bench with the real couplers (issue 3).
+     - open, issue 3
+   * - R4
+     - With real couplers, about 90 fF at each output and the thermal voltage
+       and ``gm1`` of ``ss_hot``, the gain-bandwidth product falls to about
+       3.2e9 per volt-second. 21 dB at 3 MHz needs 3.4e9.
+     - high
+     - The tail rises to about 220 uA and the DAC current falls to 20 uA or
+       less to pay for it. Before layout the schematic must reach 5.2e9 at
+       ``ss_hot`` and 24 dB and 6 MHz at ``tt``.
+     - The ``gain`` and ``bandwidth`` benches at all corners, on the
+       schematic and then on the extracted slice (issue 3).
+     - open, issue 3
+   * - R5
+     - With the first-cut quad the output offset sigma is about 140 mV, as
+       large as the signal. A span of plus or minus 240 mV covers only
+       1.7 sigma, and a four-sigma span makes the step 18 mV, too coarse to
+       reach 5 mV.
+     - high
+     - The offset reduction is split between ``gm1`` and a larger quad (about
+       29/0.5 at 4 uA per device). Each load has at least 15 um2 of gate at a
+       gm/Id near 5. The design targets at most 52 mV sigma at the output and
+       a step of at most 6.5 mV.
+     - The offset Monte Carlo on the schematic before layout, then the
+       ``trim`` bench at 40 samples in CI and 500 in ``make mc`` (issue 3).
+     - open, issue 3
+   * - R6
+     - An 80 ns share for the output pole needs 4.6 MHz, not 3 MHz. At 3 MHz
+       the settling budget sums to 322 ns, and couplers of 0.5 pF to 1 pF on
+       60 kOhm bias resistors take 117 ns to 225 ns instead of 100 ns.
+     - medium
+     - The product is sized for 4.6 MHz at ``ss_hot`` (R4). Each bias
+       resistor stays at or below about 35 ns over its node capacitance, or
+       the node stays charged in sleep and the sleep current is stated.
+     - The ``settle`` bench at all corners (issue 3).
+     - open, issue 3
+   * - R7
+     - The DAC unit gate node (about 1.6 pF) recharged from 5 uA reaches 95 %
+       only about 320 ns after ``en``. A sample at three to four sigma of
+       untrimmed offset is then 13 mV to 27 mV off at 300 ns, which the
+       corner bench at code 32 cannot see.
+     - medium
+     - The DAC reference diode and unit gate node stay biased in sleep, and
+       only the tails are switched (the Trim DAC design note, section
+       Circuit).
+     - One ``settle`` run in ``make mc`` at the sample with the largest
+       untrimmed offset, at its best code (not built yet).
+     - in the design
+   * - R8
+     - Without a zero code the 64 levels are odd multiples of ``Rdac Iu``, so
+       a part with no mismatch reads half a step. At the ``ff`` crossing with
+       high res and cap the step is about 10.7 mV and the offset reads
+       5.35 mV.
+     - medium
+     - A zero-code unit adds one unit current at every code, so the levels
+       are ``Rdac Iu (2 code - 64)`` and code 32 gives zero. Note that it
+       flows into the ``bulk_p`` load, because a set bit steers into
+       ``bulk_n``.
+     - The zero-code unit that puts code 32 at zero (issue 2).
+     - run pending
+   * - R9
+     - The most likely sample needs a well difference near zero, which is the
+       mid-scale transition. With 0.5 LSB DNL there an 8 mV step becomes
+       12 mV, and an offset in its middle leaves 6 mV.
+     - medium
+     - The output step is at most 6.5 mV, so half a step times 1.5 stays
+       within 5 mV. The DAC holds it at every corner (case 2 below).
+     - The DAC sizing step (issue 2).
+     - run pending
+   * - R10
+     - The first bench table held about 22,000 ns of extracted transient at a
+       50 ps step, about 57 minutes on 2 cores against 35 minutes for the
+       detector run.
+     - medium
+     - The gain transient is 300 ns, the curve is one stepped transient per
+       corner and the settle window is 600 ns, about 10,000 ns in all. A
+       100 ps step is used only if a ``tt`` run agrees with 50 ps within
+       0.1 dB.
+     - ``.ci/run`` printing each step's wall time (issue 2), and a recorded
+       comparison of the 50 ps and 100 ps ``gain`` runs at ``tt`` (issue 3).
+     - open, issues 2 and 3
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second review of the plan found these cases by reading only. Nothing was
+simulated for them.
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Case
+     - Failing case
+     - Status and cover
+   * - 1\. Quad current
+     - Each quad pair carries the difference of 110 uA per side and 102 uA of
+       bleeding. A few percent of mismatch in M1/M2, the tail or the bleeding
+       can starve a quad pair and halve the gain, and no mismatch run
+       measures gain.
+     - Not built yet (core, issue 3), listed. The core must budget each
+       side's quad current error from M1/M2, tail and bleeding mismatch, size
+       or regulate the bleeding to hold it, and run the ``gain`` bench over
+       the mismatch samples in ``make mc`` against 21 dB.
+   * - 2\. Step at the corners
+     - The 9 mV step allowed at the corners cannot hold 5 mV. With 0.5 LSB
+       DNL at the transition the step there is 13.5 mV, which leaves up to
+       6.75 mV at the best code.
+     - Fix taken in issue 2. The DAC is sized to hold an output step of
+       6.5 mV at every corner with the design trim gain, and the sizing
+       script prints the step per corner. The ``trim`` bench with mismatch at
+       ``ss_hot`` and ``ff_cold`` in ``make mc`` is not built yet, listed.
+   * - 3\. Settled final value
+     - The ``settle`` bench takes its final value as the mean over 500 ns to
+       600 ns, which may itself be unsettled if a bias node is slow. An output of
+       F (1 - 0.45 exp(-t / 1 us)) passes while it is still 33 % low at
+       300 ns.
+     - Not built yet, listed. The ``settle`` bench (issue 3) must take its
+       final value from the ``gain`` bench's ``Vd_on`` at the same corner and
+       fail if the 500 ns to 600 ns mean differs from it by more than 2 %.
+   * - 4\. Common-mode loop
+     - No bench checks the stability of the common-mode loop or the output
+       common-mode level. The 230 kOhm sense source with about 30 fF gives a
+       pole near 23 MHz against a loop unity gain near 64 MHz, and any
+       ringing cancels in the differential output.
+     - Not built yet, listed. A project bench on the extracted slice, at all
+       corners and the crossings, must measure the common-mode level, its
+       settling within 100 ns after enable and the loop phase margin, each
+       against a stated limit.
+   * - 5\. Output polarity
+     - The output polarity is not defined, and the rows accept either sense
+       because they use the size of a change and the absolute offset.
+     - DAC side defined, output side not built yet, listed. A tone must raise
+       ``out_p - out_n``, the ``gain`` and ``trim`` benches must fail on the
+       wrong sign, and the port table must state which way a rising trim code
+       moves the output. Issue 2 fixes the well side, where a rising code
+       raises ``V(bulk_p) - V(bulk_n)`` (the Trim DAC design note). The
+       output direction follows from the core (issue 3).

@@ -1,0 +1,19 @@
+# Made-up sizes for tests/test_schematic_sizes.py: the netlists in this folder
+# were written for these numbers. Not the design's sizes.
+set dac_iu_ua 0.5
+set dac_iref_ua 1.0
+set dac_l 8
+set dac_w_bit0 0.84
+set dac_w_bit1 0.84
+set dac_w_bit2 0.9
+set dac_w_bit3 1.26
+set dac_w_bit4 1.26
+set dac_w_bit5 1.3
+set dac_w_zero 0.84
+set dac_w_ref 0.84
+set dac_n_ref 2
+set dac_sw_w 0.75
+set dac_sw_l 0.35
+set dac_inv_wn 0.42
+set dac_inv_wp 0.84
+set dac_inv_l
