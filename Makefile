@@ -12,11 +12,8 @@ views: netlist layout
 
 netlist: build/netlist/trim_dac.spice
 
-# Schematic to LVS netlist: a plain .subckt trim_dac ... .ends in the symbol's
-# port order (lvs_netlist: top level as a subcircuit, the kit's lvs_format
-# device lines with m=, no .include/.end). Written to a temporary name and
-# moved once it holds the whole subcircuit (xschem exits 0 on a missing
-# symbol), so a failed run leaves no netlist.
+# Netlist the schematic for LVS. xschem exits 0 even when a symbol is missing,
+# so the netlist is moved into place only once it holds the whole subcircuit.
 build/netlist/trim_dac.spice: design/trim_dac.sch design/trim_dac.sym design/xschemrc
 	mkdir -p build/netlist $$HOME/.xschem
 	rm -f $@ $@.tmp
@@ -30,16 +27,20 @@ build/netlist/trim_dac.spice: design/trim_dac.sch design/trim_dac.sym design/xsc
 
 layout: build/gds/trim_dac.gds
 
+# Run Magic in an empty folder, because a stale .mag there would replace a generated cell
 build/gds/trim_dac.gds: design/trim_dac.tcl design/sizes.tcl $(wildcard prim/*.tcl)
-	mkdir -p build/gds build/spice
-	magic -dnull -noconsole -rcfile $(MAGICRC) design/trim_dac.tcl </dev/null
+	rm -rf build/mag $@ && mkdir -p build/mag build/gds build/spice
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../design/trim_dac.tcl </dev/null > ../magic_trim_dac.log 2>&1 || { tail -20 ../magic_trim_dac.log; exit 1; }
+	test -s build/gds/trim_dac.gds
 
 signoff: views
 	signoff run signoff/detector.toml
 
+# Time each step, so that a growing one is seen before it breaks the CI budget
 test:
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) all
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; echo "== unit tests took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) views; echo "== build took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) signoff; echo "== signoff run took $$(( $$(date +%s) - start )) s"
 
 sizes:
 	$(PYTHON) sizing/size_dac.py --write design/sizes.tcl

@@ -71,18 +71,19 @@ def _is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
+KINDS = {
+    "number": _is_number,
+    "positive": lambda value: _is_number(value) and value > 0,
+    "fraction": lambda value: _is_number(value) and 0 <= value < 1,
+    "count": lambda value: isinstance(value, int) and not isinstance(value, bool) and value > 0,
+    "name": lambda value: isinstance(value, str) and re.fullmatch(r"[A-Za-z0-9_]+", value) is not None,
+    "lengths": lambda value: isinstance(value, list) and len(value) >= 2
+    and all(_is_number(item) and item > 0 for item in value) and len(set(value)) == len(value),
+}
+
+
 def _checked(value, kind, where):
-    ok = {
-        "number": _is_number(value),
-        "positive": _is_number(value) and value > 0,
-        "fraction": _is_number(value) and 0 <= value < 1,
-        "count": isinstance(value, int) and not isinstance(value, bool) and value > 0,
-        "name": isinstance(value, str) and re.fullmatch(r"[A-Za-z0-9_]+", value) is not None,
-        "lengths": isinstance(value, list) and len(value) >= 2
-        and all(_is_number(item) and item > 0 for item in value)
-        and len(set(value)) == len(value),
-    }[kind]
-    if not ok:
+    if not KINDS[kind](value):
         raise BudgetError(f"budget entry {where} = {value!r} is not a valid {kind}")
     return value
 
@@ -277,7 +278,7 @@ class Ngspice:
         NGspiceSimulator.set_compatibility_mode("hsa")
         if not NGspiceSimulator.is_available():
             raise SizingError("ngspice not found")
-        # One thread for every run, and no user .spiceinit
+        # Run every ngspice on one thread. A .spiceinit here also hides the user's own.
         (self.workdir / ".spiceinit").write_text("set num_threads=1\n")
 
     def library(self, name, devices, res_cap=None):
@@ -301,9 +302,12 @@ class Ngspice:
         log = "\n".join(path.read_text(errors="replace")
                         for path in (deck.with_suffix(".log"), deck.with_suffix(".exe.log"))
                         if path.exists())
-        errors = [line.strip() for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+        lines = [line.strip() for line in log.splitlines() if line.strip()]
+        errors = [index for index, line in enumerate(lines) if re.match(r"(error|fatal)", line, re.I)]
         if code != 0 or errors:
-            detail = "\n  ".join(errors[-5:] or log.strip().splitlines()[-5:])
+            # Keep the two lines after each error, which name the element and the cause
+            shown = sorted({row for index in errors for row in range(index, index + 3) if row < len(lines)})
+            detail = "\n  ".join(line[:160] for line in ([lines[row] for row in shown] or lines)[-6:])
             raise SizingError(f"ngspice failed on {name} (exit {code}):\n  {detail}")
         return deck
 
@@ -314,13 +318,17 @@ class Ngspice:
         try:
             raw = RawRead(str(raw_path), verbose=False)
             traces = {trace.lower(): trace for trace in raw.get_trace_names()}
+            missing = [name for name in names if name.lower() not in traces]
+            if missing:
+                raise SizingError(f"{raw_path.name} lacks {', '.join(missing)}")
+            waves = {name: raw.get_trace(traces[name.lower()]).get_wave() for name in names}
+        except SizingError:
+            raise
         except Exception as error:
             raise SizingError(f"cannot read {raw_path.name}: {error}") from None
         result = {}
-        for name in names:
-            if name.lower() not in traces:
-                raise SizingError(f"{raw_path.name} lacks {name}")
-            wave = np.real(np.asarray(raw.get_trace(traces[name.lower()]).get_wave(), dtype=complex))
+        for name, wave in waves.items():
+            wave = np.real(np.asarray(wave, dtype=complex))
             if wave.size == 0 or not np.all(np.isfinite(wave)):
                 raise SizingError(f"{raw_path.name} has no finite value for {name}")
             result[name] = wave
@@ -377,7 +385,8 @@ def characterise_unit(sim, budget):
             f"let unit_current = vector({seeds})",
             "let sample = 0",
             f"foreach seed {' '.join(str(seed) for seed in range(1, seeds + 1))}",
-            # setseed reseeds the generator, and mc_source redraws the mismatch with it
+            # Reseed with setseed and redraw with mc_source. ngspice 45 ignores a plain
+            # set rndseed for the mismatch that is drawn while the deck is parsed.
             "  setseed $seed",
             "  mc_source",
             "  op",

@@ -7,7 +7,7 @@ kit = "nokit"
 step_out_mv = 6.5
 # Fraction of the limit kept free at the worst corner
 step_margin = 0.05
-# Design trim gain gmb8 Ro, the geometric middle of the expected 4 to 10.
+# Design trim gain gmb8 Ro, near the geometric middle of the expected 4 to 10.
 # The core's own simulated figure replaces it once the core is sized.
 gtrim = 6.0
 
