@@ -14,6 +14,8 @@ netlist: build/netlist/trim_dac.spice
 
 # Netlist the schematic for LVS. xschem exits 0 even when a symbol is missing,
 # so the netlist is moved into place only once it holds the whole subcircuit.
+# Each transistor also gets mult= equal to its m=, because the kit scales its
+# mismatch by mult, and without it a group of m units shares one draw.
 build/netlist/trim_dac.spice: design/trim_dac.sch design/trim_dac.sym design/xschemrc
 	mkdir -p build/netlist $$HOME/.xschem
 	rm -f $@ $@.tmp
@@ -23,6 +25,7 @@ build/netlist/trim_dac.spice: design/trim_dac.sch design/trim_dac.sym design/xsc
 	@if ! grep -q '^\.subckt trim_dac ' $@.tmp || ! grep -q '^\.ends' $@.tmp \
 	  || grep -q 'IS MISSING' $@.tmp; then \
 	  echo "$@: xschem wrote no whole subcircuit (a symbol missing?), see $@.tmp" >&2; exit 1; fi
+	sed -E -i '/^X.*sky130_fd_pr__[np]fet_01v8 / s/ m=([0-9]+)/ mult=\1 m=\1/' $@.tmp
 	mv $@.tmp $@
 
 layout: build/gds/trim_dac.gds

@@ -6,6 +6,7 @@ the architecture, which was carried out on the plan before any design work.
 For every finding you will find the case in which the plan failed, its
 severity, the fix or the reason there is none, and the bench, run or issue that
 covers it. The architecture is the plan with these fixes in place. A status of
+"met" means the run that covers the finding exists and passes. A status of
 "in the design" means the fix is drawn but the run that covers it does not
 exist yet. A status of "open" means the fix is not built yet, and the issue
 that will build it is named.
@@ -44,7 +45,8 @@ Findings R1 to R10
      - The ``dac_msb_half`` fault, which must fail ``spec:dac_dnl`` with a
        printed DNL, and the unit width of at least 0.84 um in the sizes
        (issue 2).
-     - run pending
+     - met: units are 1.0 um wide, and the fault reads 21.2 LSB in the
+       sign-off run on commit d48c7af
    * - R3
      - An nfet coupler with its gate at ``vdd`` and its channel near 1.0 V
        sits close to its raised threshold at ``tt`` and below it at
@@ -114,8 +116,10 @@ Findings R1 to R10
        are ``Rdac Iu (2 code - 64)`` and code 32 gives zero. Note that it
        flows into the ``bulk_p`` load, because a set bit steers into
        ``bulk_n``.
-     - The zero-code unit that puts code 32 at zero (issue 2).
-     - run pending
+     - The zero-code unit that puts code 32 at zero (issue 2), and the
+       ``trim`` bench at all corners and the crossings (issue 3).
+     - in the design: code 32 reads -0.045 mV at the wells at ``tt`` in the
+       sign-off run on commit d48c7af
    * - R9
      - The most likely sample needs a well difference near zero, which is the
        mid-scale transition. With 0.5 LSB DNL there an 8 mV step becomes
@@ -123,8 +127,11 @@ Findings R1 to R10
      - medium
      - The output step is at most 6.5 mV, so half a step times 1.5 stays
        within 5 mV. The DAC holds it at every corner (case 2 below).
-     - The DAC sizing step (issue 2).
-     - run pending
+     - The DAC sizing step (issue 2), then the ``trim`` bench at 40 and 500
+       samples (issue 3).
+     - in the design: the sizing script gives 6.17 mV at ``ss_hot`` and
+       5.34 mV at ``tt`` with a trim gain of 6, and DNL is at most 0.27 LSB
+       over 40 samples
    * - R10
      - The first bench table held about 22,000 ns of extracted transient at a
        50 ps step, about 57 minutes on 2 cores against 35 minutes for the
@@ -136,7 +143,7 @@ Findings R1 to R10
        0.1 dB.
      - ``.ci/run`` printing each step's wall time (issue 2), and a recorded
        comparison of the 50 ps and 100 ps ``gain`` runs at ``tt`` (issue 3).
-     - open, issues 2 and 3
+     - wall times printed (issue 2), step comparison open (issue 3)
 
 Cases from a second review of the plan
 --------------------------------------
@@ -165,9 +172,12 @@ simulated for them.
        DNL at the transition the step there is 13.5 mV, which leaves up to
        6.75 mV at the best code.
      - Fix taken in issue 2. The DAC is sized to hold an output step of
-       6.5 mV at every corner with the design trim gain, and the sizing
-       script prints the step per corner. The ``trim`` bench with mismatch at
-       ``ss_hot`` and ``ff_cold`` in ``make mc`` is not built yet, listed.
+       6.5 mV at every corner with the design trim gain (6.17 mV at
+       ``ss_hot``), and the sizing script prints the step per corner. The
+       smaller span at ``tt`` then covers four sigma of an output offset of
+       only about 43 mV, which becomes the core's offset budget. The ``trim``
+       bench with mismatch at ``ss_hot`` and ``ff_cold`` in ``make mc`` is
+       not built yet, listed.
    * - 3\. Settled final value
      - The ``settle`` bench takes its final value as the mean over 500 ns to
        600 ns, which may itself be unsettled if a bias node is slow. An output of

@@ -90,6 +90,8 @@ def test_case_passes(netlist):
     ("mult_only.spice", "MR", ["no m="]),
     ("not_literal.spice", "MU0", ["L=dac_l", "not a literal number"]),
     ("parallel_load.spice", "RP", ["series"]),
+    ("res_width_off.spice", "RP1", ["res_high_po_0p35", "dac_r_w"]),
+    ("res_generic.spice", "RN2", ["expected sky130_fd_pr__res_high_po_<width>"]),
 ])
 def test_case_fails(netlist, device, words):
     found = problems(netlist)

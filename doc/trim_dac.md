@@ -41,6 +41,48 @@ A set bit steers its current into the `bulk_n` load, which pulls `bulk_n` down. 
 
 The reference diode and the shared gate node `iref` stay biased while `en` is low, and only the tails are cut. A sleeping DAC therefore still draws `iref`, and both wells rest at `vdd`.
 
+## Sizing
+
+`sizing/size_dac.py` derives the sizes from the budget in `sizing/dac_budget.toml` and writes `design/sizes.tcl` (`make sizes`). It characterises the unit nfet and the load resistor with ngspice at every corner and prints each budget with its margin.
+
+| quantity | value | budget |
+|---|---|---|
+| unit current `Iu` | 0.25 uA | |
+| unit device | W = 1.0 um, L = 16 um | W at least 0.84 um |
+| unit mismatch sigma, 40 fixed seeds | 1.15 % | at most 1.575 % (0.5 LSB at 4 sigma) |
+| DAC current, 64 units and 4 reference units | 17.0 uA | at most 20 uA |
+| `Rdac`, two segments of 1.41 um x 2.66 um | 1.78 kOhm at `tt`, 2.06 kOhm at `ss_hot` | |
+| output step at the design trim gain of 6 | 5.34 mV at `tt`, 6.17 mV at `ss_hot`, 4.52 mV at `ff_cold` | at most 6.5 mV at every corner |
+| largest well drop, 64 `Iu Rdac` | 32.9 mV | below 100 mV |
+
+The output step is held at 6.5 mV at every corner, not only at `tt`, so that half a step times 1.5 (the DNL allowed at mid-scale) stays within the 5 mV offset limit wherever the part runs. The resistor spread across corners then leaves a span of plus or minus 171 mV at `tt`, which covers four sigma of an output offset up to about 43 mV. The core must therefore hold its output offset sigma to about 43 mV, not the 52 mV of the architecture's budget. The trim gain of 6 is a design estimate. The core's own simulated figure replaces it once the core is sized, and `Rdac` follows.
+
+The doctoral dissertation on low-power wake-up receivers (Sections 4.6.2 and 4.6.3) gives 5 uA units, 45 uA in all, 2.2 kOhm and 100 mV. Its own sum of `2^(i-2)` weights, 15.75 units, gives 78.75 uA and 173 mV with those values, so its figures do not reconcile and serve only as a comparison. This DAC needs far smaller well steps because the slice's trim gain is larger.
+
+## Results
+
+These figures come from `signoff run signoff/detector.toml` on the extracted layout at commit d48c7af, whose DAC design is unchanged since.
+
+| figure | value | where |
+|---|---|---|
+| largest DNL, 40 samples | 0.269 LSB | `tt` sample 5 |
+| largest INL, 40 samples | 0.135 LSB | `tt` sample 5 |
+| largest DNL, five corners without mismatch | 0.103 LSB | `ss_hot` |
+| largest INL, five corners without mismatch | 0.051 LSB | `ss_hot` |
+| DNL with the `dac_msb_half` fault | 21.2 LSB | `tt` sample 5 |
+| DAC supply current at code 32, `iref` excluded | 15.96 uA to 16.13 uA | `ss_hot` to `ff_cold` |
+| well step (LSB) | 0.892 mV at `tt`, 1.026 mV at `ss_hot`, 0.760 mV at `ff_cold` | |
+| `V(bulk_p) - V(bulk_n)` at code 32 | -0.045 mV at `tt` | |
+| layout area | 5152 um2 | |
+
+Without mismatch the DNL is about -0.1 LSB at code 32 at every corner. That is systematic: the MSB tail carries 32 times the current of the LSB tail through switches of the same size, so its tail node sits lower and the units' finite output resistance gives it about 0.3 % less current than its weight. Switches scaled with the bit weight would remove it, and the budget does not need that yet.
+
+Two figures were compared with a second simulation. The well step that the sizing script predicts from its own resistor runs (0.891 mV at `tt`, 1.029 mV at `ss_hot`, 0.754 mV at `ff_cold`) agrees with the testbench's end-point step above within 1 %. The mid-scale DNL of the 40 sign-off samples has a sigma of 0.083 LSB, which implies a unit sigma of 1.05 % against the 1.15 % of the sizing script's own Monte Carlo, both from 40 samples.
+
 ## Layout
 
-The unit and reference devices form one unit-current array (`prim/unitarray.tcl`) with a ring of dummy devices whose gate, source and drain are tied to `vss`. Each bit's units are placed about the array centre. The two loads form one matched resistor array (`prim/resarray.tcl`) with a dummy segment at each end. The switches and inverters are placed apart from the array, behind their own guard ring.
+`design/trim_dac.tcl` draws the layout from `design/sizes.tcl` with the primitive generators in `prim/`, using the kit's Magic device generators for every device.
+
+The unit and reference devices form one unit-current array (`prim/unitarray.tcl`) of two columns and 34 rows. Both units of a row belong to the same bit, and the rows are mirrored about the array centre, so every bit has its centroid on the centre line except bit 1, bit 0 and the zero-code unit, whose rows are the two centre rows. Each MSB row alternates with a row of a lower bit. A ring of dummy devices with gate, source and drain on `vss` surrounds the array, full-size dummy rows at top and bottom and short dummies at the row ends. The drains run on metal2 trunks down the gap between the columns, where a p-tap strip keeps every unit within the kit's 15 um latch-up distance of a tap.
+
+The two loads form one matched resistor array (`prim/resarray.tcl`) of six res_high_po_1p41 strips in the order dummy, `RP`, `RN`, `RN`, `RP`, dummy. The switches and inverters are placed in columns below the array, one column for each tail, and the switches, the inverter nfets and the inverter pfets each sit inside their own guard ring. The enable and bulk lines run across all tails on metal3.
