@@ -1,8 +1,6 @@
 # Matched resistor array
-#
-# Two res_high_po_1p41 loads of nseg segments each, interleaved as A B B A for
-# two segments, with a dummy segment tied to vss at each end. Each load runs
-# from the shared top net to its own output. Lower-left ring corner at (0, 0).
+
+# Two loads from one top net, interleaved A B B A between two dummy strips on vss
 proc eu::resarray {cell l nseg top out_a out_b} {
     if {$nseg != 2} {error "resarray: only two segments per load are drawn, not $nseg"}
     if {$l < 0.5} {error "resarray: segment length $l um is below the kit's 0.5 um"}

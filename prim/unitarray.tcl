@@ -1,9 +1,7 @@
 # Unit-current array
-#
-# rows: list of {left_net left_w right_net right_w}, bottom to top. A row whose
-# drain net equals the gate net is diode-connected.
-# trunks: the drain nets in the order of their metal2 trunks, left to right.
-# The array is drawn with its lower-left ring corner at (0, 0) in a new cell.
+
+# Each row is {left_net left_w right_net right_w}, bottom to top, and a row whose drain
+# net is the gate net is diode-connected. Trunks are listed left to right.
 proc eu::unitarray {cell l rows trunks gate {dummy_w 1.0} {dummy_l 1.0}} {
     if {$l < 0.5 || $l > 20} {error "unitarray: unit length $l um is outside 0.5 um to 20 um"}
     foreach row $rows {

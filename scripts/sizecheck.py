@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Check the device sizes of the trim_dac schematic netlist against design/sizes.tcl.
-
-    python3 scripts/sizecheck.py [--netlist build/netlist/trim_dac.spice] [--sizes design/sizes.tcl]
-
-Exit 0 when every device matches, 1 when any differs (one line per problem),
-2 when an input is missing or can't be read.
-
-TABLE is the circuit table of doc/trim_dac.md: for each device its kind, the
-size names of its W and L, and its count. The count is 1, 2^i, a size name
-(m = that size), or 'series:NAME': NAME segments of the load in series, named
-RP1..RPn (RN1..RNn), from vdd to the load node, body on vss. doc_table() reads
-the doc's table back so that a test can hold TABLE to it.
-
-Each device line must give W and L within RTOL (relative) of the size, m
-equal to the count (the sign-off LVS multiplies by m only), and nf = 1 for
-the MOS devices. Devices are matched by name, without the 'X' that the kit's
-symbols put in front (spiceprefix): XMU3 is MU3.
-"""
+"""Schematic size check"""
 import argparse
 import re
 import sys
@@ -56,7 +39,7 @@ class InputError(Exception):
     """A sizes file or netlist that is missing or can't be read."""
 
 
-# ---------------------------------------------------------------- numbers
+# Numbers
 
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -83,7 +66,7 @@ def close(got, want, rtol=RTOL):
     return abs(got - want) <= rtol * abs(want) if want else got == want
 
 
-# ---------------------------------------------------------------- sizes file
+# Sizes file
 
 _SET = re.compile(r"^set\s+([A-Za-z_]\w*)\s+(\S+)\s*(?:;\s*#.*)?$")
 
@@ -117,7 +100,7 @@ def read_sizes(path):
     return sizes
 
 
-# ---------------------------------------------------------------- expected devices
+# Expected devices
 
 def _expand(pattern):
     return [(pattern.replace("<i>", str(i)), i) for i in BITS] if "<i>" in pattern else [(pattern, None)]
@@ -155,7 +138,7 @@ def expected_devices(sizes, table=TABLE):
     return want
 
 
-# ---------------------------------------------------------------- netlist
+# Netlist
 
 class Device:
     def __init__(self, inst, nodes, model, params, lineno):
@@ -277,7 +260,7 @@ def parse_netlist(path, subckt=SUBCKT):
     return Netlist(path, ports, devices, stray)
 
 
-# ---------------------------------------------------------------- compare
+# Compare
 
 def _param(dev, key, problems, integer=False):
     """A numeric parameter of a device, or None after adding a problem."""
@@ -384,7 +367,7 @@ def check(netlist_path, sizes_path, rtol=RTOL):
     return compare(netlist, sizes, rtol)
 
 
-# ---------------------------------------------------------------- the doc's table
+# The table of the design note
 
 def doc_table(path):
     """The circuit table of doc/trim_dac.md in TABLE's form."""

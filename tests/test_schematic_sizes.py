@@ -1,10 +1,4 @@
-"""The trim_dac schematic uses the sizes of design/sizes.tcl.
-
-test_build_* run the Makefile's netlist rule (forced, with an empty HOME) and
-hold build/netlist/trim_dac.spice to design/sizes.tcl and to the table of
-doc/trim_dac.md. test_case_* feed scripts/sizecheck.py the made-up inputs in
-tests/cases/sizecheck/ to show that it catches what it should.
-"""
+"""Schematic sizes"""
 import importlib.util
 import os
 import subprocess
