@@ -69,6 +69,19 @@ wrdata dac_levels.txt well_p well_n
 let dac_step_mv = 1e3 * ((well_p[63] - well_n[63]) - (well_p[0] - well_n[0])) / 63
 print dac_idd_ua
 print dac_step_mv
+
+* Put the DAC to sleep at code 32, where every tail must be cut and both wells rest at vdd
+alter ven dc = 0
+op
+let rail = @vsupply[dc]
+let lowest = v(bulk_p)
+if v(bulk_n) < lowest
+  let lowest = v(bulk_n)
+end
+let dac_sleep_ua = 1e6 * i(vsense)
+let sleep_drop_mv = 1e3 * (rail - lowest)
+print dac_sleep_ua
+print sleep_drop_mv
 .endc
 
 .end

@@ -74,8 +74,11 @@ These figures come from `signoff run signoff/detector.toml` on the extracted lay
 | well step (LSB) | 0.892 mV at `tt`, 1.026 mV at `ss_hot`, 0.760 mV at `ff_cold` | |
 | `V(bulk_p) - V(bulk_n)` at code 32 | -0.045 mV at `tt` | |
 | layout area | 5152 um2 | |
+| DAC sleep current, `iref` excluded, code 32 | 0.3 nA to 10 nA | `sf` to `fs` |
 
-Without mismatch the DNL is about -0.1 LSB at code 32 at every corner. That is systematic: the MSB tail carries 32 times the current of the LSB tail through switches of the same size, so its tail node sits lower and the units' finite output resistance gives it about 0.3 % less current than its weight. Switches scaled with the bit weight would remove it, and the budget does not need that yet.
+The sleep figures come from `signoff sim signoff/detector.toml dac --samples 0`, which runs the same testbench at the five corners on the extracted layout and then puts the DAC to sleep. Both wells then sit within 0.2 uV of `vdd`. The reference current `iref` (1 uA) keeps flowing in sleep, and the slice's datasheet must add it to the sleep current.
+
+Without mismatch the DNL is about -0.1 LSB at code 32 at every corner. That is systematic: the MSB tail carries 32 times the current of the LSB tail through switches of the same size, so its tail node sits lower. An operating point of the schematic at `tt` and code 32 puts `t5` at 0.76 V against 0.99 V for `t0`, and each MSB unit then carries 0.6 % less current than a bit-0 unit because of its finite output resistance. Switches scaled with the bit weight are the usual cure. They have not been tried, because the budget does not need them.
 
 Two figures were compared with a second simulation. The well step that the sizing script predicts from its own resistor runs (0.891 mV at `tt`, 1.029 mV at `ss_hot`, 0.754 mV at `ff_cold`) agrees with the testbench's end-point step above within 1 %. The mid-scale DNL of the 40 sign-off samples has a sigma of 0.083 LSB, which implies a unit sigma of 1.05 % against the 1.15 % of the sizing script's own Monte Carlo, both from 40 samples.
 
