@@ -76,7 +76,7 @@ These figures come from `signoff run signoff/detector.toml` on the extracted lay
 | layout area | 5152 um2 | |
 | DAC sleep current, `iref` excluded, code 32 | 0.3 nA to 10 nA | `sf` to `fs` |
 
-The sleep figures come from `signoff sim signoff/detector.toml dac --samples 0`, which runs the same testbench at the five corners on the extracted layout and then puts the DAC to sleep. Both wells then sit within 0.2 uV of `vdd`. The reference current `iref` (1 uA) keeps flowing in sleep, and the slice's datasheet must add it to the sleep current.
+The sleep figures come from `signoff sim signoff/detector.toml dac --samples 0` at commit 0c68410, which runs the same testbench at the five corners on the extracted layout and then puts the DAC to sleep. Both wells then sit within 0.2 uV of `vdd`. The reference current `iref` (1 uA) keeps flowing in sleep, and the slice's datasheet must add it to the sleep current.
 
 Without mismatch the DNL is about -0.1 LSB at code 32 at every corner. That is systematic: the MSB tail carries 32 times the current of the LSB tail through switches of the same size, so its tail node sits lower. An operating point of the schematic at `tt` and code 32 puts `t5` at 0.76 V against 0.99 V for `t0`, and each MSB unit then carries 0.6 % less current than a bit-0 unit because of its finite output resistance. Switches scaled with the bit weight are the usual cure. They have not been tried, because the budget does not need them.
 
