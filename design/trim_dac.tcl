@@ -9,6 +9,9 @@ file mkdir [file join $out gds] [file join $out spice]
 
 if {$dac_n_ref != 4} {error "trim_dac: the row plan holds four reference units, not $dac_n_ref"}
 if {$dac_r_nseg != 2} {error "trim_dac: the load array holds two segments per load, not $dac_r_nseg"}
+foreach name {dac_sw_w dac_inv_wn dac_inv_wp} {
+    if {[set $name] > 1.0} {error "trim_dac: the tail rows fit devices up to 1.0 um wide, not $name [set $name]"}
+}
 
 # Rows of the unit array, bottom to top, mirrored about the centre
 proc bitrow {net w} {return [list $net $w $net $w]}
@@ -51,6 +54,9 @@ set tail_x {}
 foreach j {0 1 2 3} {lappend tail_x [expr {1.0 + 4.0 * $j}]}
 foreach j {0 1 2} {lappend tail_x [expr {$band_end + 1.5 + 4.0 * $j}]}
 set x_end [expr {[lindex $tail_x end] + 3.5}]
+if {[lindex $tail_x 3] + 3.5 > [lindex $trunk_x 0] - 0.5} {
+    error "trim_dac: the left tails reach the trunk band, so the unit length $dac_l um is too short for this floorplan"
+}
 
 # Draw each tail: enable switch, steering pair, inverter
 foreach net $tails x $tail_x {
@@ -141,7 +147,8 @@ foreach net $tails x $tail_x {
 
 # Buses across the tails
 set x_bus0 0.0
-set x_bus1 [expr {39.5 + [lindex [dict get $loads cx] 4] + 0.4}]
+set x_loads [expr {$x_end + 0.5 + 0.34 + 0.66}]
+set x_bus1 [expr {$x_loads + [lindex [dict get $loads cx] 4] + 0.4}]
 foreach y [list $y_en $y_bn $y_bp] {
     eu::rect m3 $x_bus0 [expr {$y - 0.15}] $x_bus1 [expr {$y + 0.15}]
 }
@@ -179,7 +186,6 @@ eu::rect m2 [expr {$strap - 0.16}] 0.85 [expr {$strap + 0.16}] 8.33
 eu::rect m1 [expr {$strap - 0.17}] 8.16 [expr {$strap + 0.17}] [expr {$y_array + 0.34}]
 
 # Place the load array right of the tails and tie it in
-set x_loads 39.5
 set y_loads 0.5
 box values [eu::iu $x_loads] [eu::iu $y_loads] [eu::iu $x_loads] [eu::iu $y_loads]
 getcell trim_dac_loads

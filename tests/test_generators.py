@@ -60,6 +60,9 @@ def test_accepted_at_limit(tmp_path, call):
 @pytest.mark.parametrize("name, value, words", [
     ("dac_n_ref", "5", "four reference units, not 5"),
     ("dac_r_nseg", "3", "two segments per load, not 3"),
+    ("dac_sw_w", "1.01", "not dac_sw_w 1.01"),
+    ("dac_inv_wp", "1.01", "not dac_inv_wp 1.01"),
+    ("dac_l", "11.5", "unit length 11.5 um is too short"),
 ])
 def test_trim_dac_refuses_other_plans(tmp_path, name, value, words):
     print(f"drawing trim_dac with {name} {value}")
