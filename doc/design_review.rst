@@ -46,7 +46,7 @@ Findings R1 to R10
        printed DNL, and the unit width of at least 0.84 um in the sizes
        (issue 2).
      - met: units are 1.0 um wide, and the fault reads 21.2 LSB in the
-       sign-off run on commit d48c7af
+       sign-off run on commit 30f2ff9
    * - R3
      - An nfet coupler with its gate at ``vdd`` and its channel near 1.0 V
        sits close to its raised threshold at ``tt`` and below it at
@@ -119,7 +119,7 @@ Findings R1 to R10
      - The zero-code unit that puts code 32 at zero (issue 2), and the
        ``trim`` bench at all corners and the crossings (issue 3).
      - in the design: code 32 reads -0.045 mV at the wells at ``tt`` in the
-       sign-off run on commit d48c7af
+       sign-off run on commit 30f2ff9
    * - R9
      - The most likely sample needs a well difference near zero, which is the
        mid-scale transition. With 0.5 LSB DNL there an 8 mV step becomes
@@ -129,9 +129,10 @@ Findings R1 to R10
        within 5 mV. The DAC holds it at every corner (case 2 below).
      - The DAC sizing step (issue 2), then the ``trim`` bench at 40 and 500
        samples (issue 3).
-     - in the design: the sizing script gives 6.17 mV at ``ss_hot`` and
-       5.34 mV at ``tt`` with a trim gain of 6, and DNL is at most 0.27 LSB
-       over 40 samples
+     - in the design: ``make sizes`` at commit d48c7af gives 6.17 mV at
+       ``ss_hot`` and 5.34 mV at ``tt`` with a trim gain of 6, and the
+       sign-off run on commit 30f2ff9 gives at most 0.28 LSB of DNL over 40
+       samples
    * - R10
      - The first bench table held about 22,000 ns of extracted transient at a
        50 ps step, about 57 minutes on 2 cores against 35 minutes for the
@@ -173,8 +174,8 @@ simulated for them.
        6.75 mV at the best code.
      - Fix taken in issue 2. The DAC is sized to hold an output step of
        6.5 mV at every corner with the design trim gain (6.17 mV at
-       ``ss_hot``), and the sizing script prints the step per corner. The
-       smaller span at ``tt`` then covers four sigma of an output offset of
+       ``ss_hot`` from ``make sizes`` at commit d48c7af), and the sizing
+       script prints the step per corner. The smaller span at ``tt`` then covers four sigma of an output offset of
        only about 43 mV, which becomes the core's offset budget. The ``trim``
        bench with mismatch at ``ss_hot`` and ``ff_cold`` in ``make mc`` is
        not built yet, listed.

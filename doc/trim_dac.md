@@ -43,7 +43,7 @@ The reference diode and the shared gate node `iref` stay biased while `en` is lo
 
 ## Sizing
 
-`sizing/size_dac.py` derives the sizes from the budget in `sizing/dac_budget.toml` and writes `design/sizes.tcl` (`make sizes`). It characterises the unit nfet and the load resistor with ngspice at every corner and prints each budget with its margin.
+`sizing/size_dac.py` derives the sizes from the budget in `sizing/dac_budget.toml` and writes `design/sizes.tcl` (`make sizes`). It characterises the unit nfet and the load resistor with ngspice at every corner and prints each budget with its margin. The table gives what it printed at commit d48c7af, whose sizes are unchanged since.
 
 | quantity | value | budget |
 |---|---|---|
@@ -61,26 +61,26 @@ The doctoral dissertation on low-power wake-up receivers (Sections 4.6.2 and 4.6
 
 ## Results
 
-These figures come from `signoff run signoff/detector.toml` on the extracted layout at commit d48c7af, whose DAC design is unchanged since.
+These figures come from `signoff run signoff/detector.toml` on the extracted layout at commit 30f2ff9. The mismatch samples follow the order of the extracted devices, so a new floorplan draws other samples.
 
 | figure | value | where |
 |---|---|---|
-| largest DNL, 40 samples | 0.269 LSB | `tt` sample 5 |
-| largest INL, 40 samples | 0.135 LSB | `tt` sample 5 |
+| largest DNL, 40 samples | 0.278 LSB | `tt` sample 32 |
+| largest INL, 40 samples | 0.139 LSB | `tt` sample 32 |
 | largest DNL, five corners without mismatch | 0.103 LSB | `ss_hot` |
 | largest INL, five corners without mismatch | 0.051 LSB | `ss_hot` |
-| DNL with the `dac_msb_half` fault | 21.2 LSB | `tt` sample 5 |
+| DNL with the `dac_msb_half` fault | 21.2 LSB | `tt` sample 32 |
 | DAC supply current at code 32, `iref` excluded | 15.96 uA to 16.13 uA | `ss_hot` to `ff_cold` |
 | well step (LSB) | 0.892 mV at `tt`, 1.026 mV at `ss_hot`, 0.760 mV at `ff_cold` | |
 | `V(bulk_p) - V(bulk_n)` at code 32 | -0.045 mV at `tt` | |
-| layout area | 5152 um2 | |
+| layout area | 5139 um2 | |
 | DAC sleep current, `iref` excluded, code 32 | 0.3 nA to 10 nA | `sf` to `fs` |
 
-The sleep figures come from `signoff sim signoff/detector.toml dac --samples 0` at commit 0c68410, which runs the same testbench at the five corners on the extracted layout and then puts the DAC to sleep. Both wells then sit within 0.2 uV of `vdd`. The reference current `iref` (1 uA) keeps flowing in sleep, and the slice's datasheet must add it to the sleep current.
+The sleep figures come from `signoff sim signoff/detector.toml dac --samples 0` at commit 30f2ff9, which runs the same testbench at the five corners on the extracted layout and then puts the DAC to sleep. Both wells then sit within 0.2 uV of `vdd`. The reference current `iref` (1 uA) keeps flowing in sleep, and the slice's datasheet must add it to the sleep current.
 
-Without mismatch the DNL is about -0.1 LSB at code 32 at every corner. That is systematic: the MSB tail carries 32 times the current of the LSB tail through switches of the same size, so its tail node sits lower. An operating point of the schematic at `tt` and code 32 puts `t5` at 0.76 V against 0.99 V for `t0`, and each MSB unit then carries 0.6 % less current than a bit-0 unit because of its finite output resistance. Switches scaled with the bit weight are the usual cure. They have not been tried, because the budget does not need them.
+Without mismatch the DNL is about -0.1 LSB at code 32 at every corner. That is systematic: the MSB tail carries 32 times the current of the LSB tail through switches of the same size, so its tail node sits lower. A single ngspice operating point of the schematic netlist at `tt` and code 32, run by hand at commit 30f2ff9 and not kept as a testbench, puts `t5` at 0.76 V against 0.99 V for `t0`, and each MSB unit then carries 0.6 % less current than a bit-0 unit because of its finite output resistance. Switches scaled with the bit weight are the usual cure. They have not been tried, because the budget does not need them.
 
-Two figures were compared with a second simulation. The well step that the sizing script predicts from its own resistor runs (0.891 mV at `tt`, 1.029 mV at `ss_hot`, 0.754 mV at `ff_cold`) agrees with the testbench's end-point step above within 1 %. The mid-scale DNL of the 40 sign-off samples has a sigma of 0.083 LSB, which implies a unit sigma of 1.05 % against the 1.15 % of the sizing script's own Monte Carlo, both from 40 samples.
+Two figures were compared with a second simulation. The well step that the sizing script predicts from its own resistor runs (0.891 mV at `tt`, 1.029 mV at `ss_hot`, 0.754 mV at `ff_cold`) agrees with the testbench's end-point step above within 1 %. The mid-scale DNL of the 40 sign-off samples (commit 30f2ff9) has a sigma of 0.089 LSB, which implies a unit sigma of 1.12 % against the 1.15 % of the sizing script's own Monte Carlo, both from 40 samples.
 
 ## Layout
 
