@@ -161,7 +161,8 @@ def pick_unit_length(candidates, sigma_max, gm_id_max):
 
 def fit_segment(lengths, resistances):
     slope, r0 = np.polyfit(np.asarray(lengths, float), np.asarray(resistances, float), 1)
-    if not (math.isfinite(slope) and slope > 0):
+    # A flat line fits with a slope of rounding noise, not exactly zero
+    if not (math.isfinite(slope) and slope > 1e-9 * max(abs(value) for value in resistances)):
         raise SizingError(f"resistor fit has no positive slope ({slope} Ohm/um)")
     return float(r0), float(slope)
 
