@@ -10,19 +10,24 @@ all: views signoff
 
 views: netlist layout
 
-netlist: build/netlist/trim_dac.spice
+CELLS := trim_dac ed_core ed_bias wurx_detector
 
-# Netlist the schematic for LVS. xschem exits 0 even when a symbol is missing,
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+# The slice netlist holds the whole hierarchy, so it follows every cell below it
+build/netlist/wurx_detector.spice: $(foreach cell,trim_dac ed_core ed_bias,design/$(cell).sch design/$(cell).sym)
+
+# Netlist a schematic for LVS. xschem exits 0 even when a symbol is missing,
 # so the netlist is moved into place only once it holds the whole subcircuit.
 # Each transistor also gets mult= equal to its m=, because the kit scales its
 # mismatch by mult, and without it a group of m units shares one draw.
-build/netlist/trim_dac.spice: design/trim_dac.sch design/trim_dac.sym design/xschemrc
+build/netlist/%.spice: design/%.sch design/%.sym design/xschemrc
 	mkdir -p build/netlist $$HOME/.xschem
 	rm -f $@ $@.tmp
 	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) xschem -n -s -q -x -r --rcfile design/xschemrc \
 	  --tcl 'set undo_type memory; set lvs_netlist 1' \
-	  -o build/netlist -N trim_dac.spice.tmp design/trim_dac.sch </dev/null
-	@if ! grep -q '^\.subckt trim_dac ' $@.tmp || ! grep -q '^\.ends' $@.tmp \
+	  -o build/netlist -N $*.spice.tmp design/$*.sch </dev/null
+	@if ! grep -q '^\.subckt $* ' $@.tmp || ! grep -q '^\.ends' $@.tmp \
 	  || grep -q 'IS MISSING' $@.tmp; then \
 	  echo "$@: xschem wrote no whole subcircuit (a symbol missing?), see $@.tmp" >&2; exit 1; fi
 	sed -E -i '/^X.*sky130_fd_pr__[np]fet_01v8 / s/ m=([0-9]+)/ mult=\1 m=\1/' $@.tmp

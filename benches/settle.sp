@@ -1,0 +1,55 @@
+Detector settling after enable with a 10 mV tone
+
+.param vdd=1.8
+.param vin=0.01 fin=405meg
+
+* Supply and code 32
+* The reference comes from a supply of its own, so vsupply carries only the vdd pin.
+vsupply vdd 0 {vdd}
+vref_supply vdd_ref 0 {vdd}
+iref vdd_ref ibias 5u
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrim5 trim5 0 {vdd}
+
+* Hold enable high for the first run; the second run rewrites the pulse
+ven en 0 pulse({vdd} {vdd} 19.5n 1n 1n 1 2)
+
+* Drive the RF inputs at vdd with half the differential tone on each, on from the start
+vrf_p rf_p 0 dc {vdd} sin({vdd} {vin/2} {fin})
+vrf_n rf_n 0 dc {vdd} sin({vdd} {-vin/2} {fin})
+
+xdut vdd 0 rf_p rf_n en trim0 trim1 trim2 trim3 trim4 trim5 ibias out_p out_n wurx_detector
+cload_p out_p 0 50f
+cload_n out_n 0 50f
+
+.control
+set num_threads=1
+let supply = @vsupply[dc]
+
+* Repeat the gain run for the final value and the supply current
+op
+let idd_op_ua = -1e6 * i(vsupply)
+echo "idd_op_ua = $&idd_op_ua" > settle.txt
+echo "t_en_s = 2e-08" >> settle.txt
+tran 50p 300n 0 50p
+let vd = v(out_p) - v(out_n)
+let idd = -1e6 * i(vsupply)
+meas tran vd_on_v avg vd from=200n to=300n
+meas tran idd_tone_ua avg idd from=200n to=300n
+echo "vd_on_v = $&vd_on_v" >> settle.txt
+echo "idd_tone_ua = $&idd_tone_ua" >> settle.txt
+
+* Start asleep and raise enable through 50 % at 20 ns
+alter @ven[pulse] = [ 0 $&supply 19.5n 1n 1n 1 2 ]
+tran 50p 600n 0 50p
+let vd = v(out_p) - v(out_n)
+meas tran vd_sleep_v avg vd from=10n to=19n
+echo "vd_sleep_v = $&vd_sleep_v" >> settle.txt
+wrdata settle_wave.txt vd
+.endc
+
+.end

@@ -1,0 +1,44 @@
+# Detector bias
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `vdd` | supply | 1.8 V supply |
+| `vss` | supply | ground and substrate |
+| `ibias` | input | 5 uA reference current into the diode `MR`, and the gate line of every nMOS mirror |
+| `en` | input | high turns on the `vref` divider |
+| `enb` | output | inverse of `en` |
+| `pbias` | output | gate of the pMOS mirror and of the core's bleed sources |
+| `plg` | output | gate of the core's loads |
+| `vb1` | output | gate bias of the core's input pair |
+| `vb2` | output | gate bias of the core's quad |
+| `vref` | output | reference of the core's CMFB pair |
+| `iref_dac` | output | reference current of `trim_dac` |
+
+## Circuit
+
+Each device uses the sizes named in its kind column from `design/sizes.tcl`. A transistor without an `nf` entry has `nf` = 1. A resistor's kind fixes its width (`res_high_po_0p35` is 0.35 um wide), and the size gives its length.
+
+| device | kind | drain | gate | source | bulk | count |
+|---|---|---|---|---|---|---|
+| `MR` reference diode | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `ibias` | `ibias` | `vss` | `vss` | 1 |
+| `MN1` mirror | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `pbias` | `ibias` | `vss` | `vss` | 1 |
+| `MN2` mirror | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `plg` | `ibias` | `vss` | `vss` | 1 |
+| `MPRS` bleed switch copy | pfet_01v8, `bias_rep_sw_w` / `core_bleed_sw_l` | `pbs` | `vss` | `vdd` | `vdd` | 1 |
+| `MPR` pMOS diode | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `pbias` | `pbias` | `pbs` | `vdd` | 1 |
+| `MP1` mirror | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `vb1` | `pbias` | `pbs` | `vdd` | 1 |
+| `MP2` mirror | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `vb2` | `pbias` | `pbs` | `vdd` | 1 |
+| `MPD` DAC reference | pfet_01v8, `bias_iref_w` / `bias_iref_l` | `iref_dac` | `pbias` | `pbs` | `vdd` | 1 |
+| `MRQ` quad replica | nfet_01v8, `bias_quad_rep_w` / `core_quad_l`, nf = `core_quad_nf` | `vb2` | `vb2` | `ar` | `vss` | 1 |
+| `RD` replica drop | res_high_po_0p35, `bias_rd_l` | `ar` to `tr` | | | body `vss` | 1 |
+| `MR1` input pair replica | nfet_01v8, `bias_m1_rep_w` / `core_m1_l` | `vb1` | `vb1` | `tr` | `vss` | 1 |
+| `RT` tail replica | res_high_po_0p35, `bias_rt_l` | `tr` to `vss` | | | body `vss` | 1 |
+| `MPL` load replica | pfet_01v8, `bias_load_rep_w` / `core_load_l` | `plg` | `plg` | `vdd` | `vdd` | 1 |
+| `RR1` `vref` divider | res_high_po_0p35, `bias_vref_top_l` | `vdd` to `vref` | | | body `vss` | 1 |
+| `RR2` `vref` divider | res_high_po_0p35, `bias_vref_bot_l` | `vref` to `vrb` | | | body `vss` | 1 |
+| `MRS` divider switch | nfet_01v8, `bias_vref_sw_w` / `core_cmfb_sw_l` | `vrb` | `en` | `vss` | `vss` | 1 |
+| `MIN` enable inverter | nfet_01v8, `bias_inv_wn` / `bias_inv_l` | `enb` | `en` | `vss` | `vss` | 1 |
+| `MIP` enable inverter | pfet_01v8, `bias_inv_wp` / `bias_inv_l` | `enb` | `en` | `vdd` | `vdd` | 1 |
+
+`MPRS` has its gate on `vss` and is always on. It stands in for the core's bleed switch `MBS`, so that `pbs` sits at about the voltage of the core's node `bls`.
