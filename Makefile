@@ -20,8 +20,11 @@ build/netlist/wurx_detector.spice: $(foreach cell,trim_dac ed_core ed_bias,desig
 # Netlist a schematic for LVS. xschem exits 0 even when a symbol is missing,
 # so the netlist is moved into place only once it holds the whole subcircuit.
 # Each transistor also gets mult= equal to its m=, because the kit scales its
-# mismatch by mult, and without it a group of m units shares one draw.
-build/netlist/%.spice: design/%.sch design/%.sym design/xschemrc
+# mismatch by mult, and without it a group of m units shares one draw. The LVS
+# netlist has no diffusion areas, so scripts/junctions.awk adds the kit's own
+# estimate from W and nf; without it the schematic runs have no junction
+# capacitance at all. Netgen drops these properties before it compares.
+build/netlist/%.spice: design/%.sch design/%.sym design/xschemrc scripts/junctions.awk
 	mkdir -p build/netlist $$HOME/.xschem
 	rm -f $@ $@.tmp
 	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) xschem -n -s -q -x -r --rcfile design/xschemrc \
@@ -31,6 +34,7 @@ build/netlist/%.spice: design/%.sch design/%.sym design/xschemrc
 	  || grep -q 'IS MISSING' $@.tmp; then \
 	  echo "$@: xschem wrote no whole subcircuit (a symbol missing?), see $@.tmp" >&2; exit 1; fi
 	sed -E -i '/^X.*sky130_fd_pr__[np]fet_01v8 / s/ m=([0-9]+)/ mult=\1 m=\1/' $@.tmp
+	awk -f scripts/junctions.awk $@.tmp > $@.junctions && mv $@.junctions $@.tmp
 	mv $@.tmp $@
 
 layout: build/gds/trim_dac.gds
@@ -51,7 +55,12 @@ test:
 	@start=$$(date +%s); $(MAKE) signoff; echo "== signoff run took $$(( $$(date +%s) - start )) s"
 
 sizes:
-	$(PYTHON) sizing/size_dac.py --write design/sizes.tcl
+	$(PYTHON) sizing/size_core.py --write design/sizes.tcl
+
+# Redraw the detector schematics and symbols after a change of sizes
+.PHONY: schematics
+schematics:
+	$(PYTHON) scripts/draw_detector.py
 
 clean:
 	rm -rf build

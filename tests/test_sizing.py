@@ -1,6 +1,5 @@
 """Trim DAC sizing script"""
 
-import importlib.util
 import math
 import subprocess
 import sys
@@ -11,19 +10,18 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "sizing" / "size_dac.py"
+SLICE_SCRIPT = ROOT / "sizing" / "size_core.py"
 BUDGET = ROOT / "sizing" / "dac_budget.toml"
 SIZES = ROOT / "design" / "sizes.tcl"
 
-spec = importlib.util.spec_from_file_location("size_dac", SCRIPT)
-size_dac = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(size_dac)
+sys.path.insert(0, str(ROOT / "sizing"))
+import size_dac  # noqa: E402
 
 SIGMA_GOAL = 0.75 * 0.5 / (4 * math.sqrt(63))
 
 
-def run_script(*args, timeout=60):
-    return subprocess.run([sys.executable, str(SCRIPT), *args], cwd=ROOT,
-                          capture_output=True, text=True, timeout=timeout)
+def run_script(*args, script=SCRIPT):
+    return subprocess.run([sys.executable, str(script), *args], cwd=ROOT, capture_output=True, text=True)
 
 
 def candidate(length, sigma, gm_id=10.0):
@@ -234,11 +232,23 @@ def test_unreadable_results_are_reported(tmp_path):
         size_dac.Ngspice.values(garbage, ["v(a)"])
 
 
-# Full run, about 10 s with ngspice and the kit
+@pytest.mark.parametrize("script", [SCRIPT, SLICE_SCRIPT], ids=["dac", "slice"])
+def test_nokit_dac_budget_is_refused_by_either_script(script):
+    result = run_script("--budget" if script == SCRIPT else "--dac-budget", str(CASES / "sizing_nokit.toml"),
+                        script=script)
+    assert result.returncode != 0
+    assert "'nokit'" in result.stderr
+
+
+# Full run of the slice, about 30 s with ngspice and the kit
 
 def test_full_run_reproduces_sizes_file():
-    result = run_script(timeout=300)
+    result = run_script(script=SLICE_SCRIPT)
     assert result.returncode == 0, result.stderr
-    assert SIZES.read_text() in result.stdout
-    for row in ("unit sigma", "DNL at 4 sigma", "output step at ss_hot", "largest drop 64 Iu Rdac", "78.75 uA"):
+    printed = result.stdout.split("\nSizes file\n", 1)[1]
+    printed = printed[:printed.index("\nDone in ")] + "\n"
+    assert printed == SIZES.read_text()
+    for row in ("unit sigma", "DNL at 4 sigma", "output step at ss_hot", "largest drop 64 Iu Rdac", "78.75 uA",
+                "Acv x BW at ss_hot", "output offset sigma at tt", "supply with the DAC at tt",
+                "M1 gate node Rb (Cc + gate)", "Trim gain against the DAC's design value of 6"):
         assert row in result.stdout
