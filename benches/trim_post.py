@@ -8,6 +8,10 @@ LEVELS_FILE = "trim_levels.txt"
 CODES = 64
 MID_CODE = 32
 
+# A slice whose operating point has collapsed still gives a clean, falling line of a few uV,
+# and its smallest |vd| would pass as a trimmed offset. A working trim moves several mV a code.
+MIN_STEP_MV = 1.0
+
 
 def levels_by_code(rows, source=LEVELS_FILE):
     """Return vd of each code in code order, from rows (code, vd)."""
@@ -34,9 +38,14 @@ def figures(levels):
             f"vd goes from {levels[0] * 1e3:.6g} mV at code 0 to {levels[last] * 1e3:.6g} mV at code {last},"
             " so the trim sense is wrong (a rising code must lower out_p - out_n)")
 
+    trim_range_mv = (levels[0] - levels[last]) * 1e3
+    if not trim_range_mv / last >= MIN_STEP_MV:
+        raise BenchError(
+            f"the trim moves the output by {trim_range_mv / last:.4g} mV a code, under {MIN_STEP_MV:g} mV,"
+            " so the slice does not steer (a collapsed operating point) and no offset is read")
+
     # Pick the best code, the lower one on a tie
     best = min(range(CODES), key=lambda code: abs(levels[code]))
-    trim_range_mv = (levels[0] - levels[last]) * 1e3
     return {
         "offset_mv": abs(levels[best]) * 1e3,
         "best_code": best,

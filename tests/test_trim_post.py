@@ -96,9 +96,27 @@ def test_last_code_not_below_first_fails(last_mv):
         trim_post.figures(line_mv({63: last_mv}))
 
 
-def test_last_code_just_below_first_passes():
-    result = trim_post.figures(line_mv({63: 499.999999}))
-    assert result["trim_range_mv"] == pytest.approx(1e-6, abs=1e-9)
+def test_last_code_just_below_first_is_no_steering():
+    with pytest.raises(BenchError, match="does not steer"):
+        trim_post.figures(line_mv({63: 499.999999}))
+
+
+# Steering: a collapsed slice gives a clean line of a few uV a code
+
+def flat_line_mv(step_mv):
+    return [(30 - step_mv * code) * 1e-3 for code in range(64)]
+
+
+@pytest.mark.parametrize("step_mv", [0.999, 0.0047])
+def test_trim_under_one_mv_a_code_fails(step_mv):
+    with pytest.raises(BenchError, match="does not steer"):
+        trim_post.figures(flat_line_mv(step_mv))
+
+
+def test_trim_just_over_one_mv_a_code_passes():
+    result = trim_post.figures(flat_line_mv(1.001))
+    assert result["step_mv"] == pytest.approx(1.001, abs=1e-9)
+    assert result["best_code"] == 30
 
 
 # Best code in either order
