@@ -4,7 +4,7 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
 
-.PHONY: all views netlist layout signoff test sizes clean
+.PHONY: all views netlist layout signoff test sizes clean coupler-crossing
 
 all: views signoff
 
@@ -64,3 +64,16 @@ schematics:
 
 clean:
 	rm -rf build
+
+# Probe the couplers at the ss cold crossing (ss devices, -40 C, 1.62 V), which is no
+# corner of the sign-off run; the five corners run in the sign-off run as bench coupler
+coupler-crossing: build/netlist/wurx_detector.spice
+	mkdir -p build/probe
+	{ head -1 benches/coupler.sp; \
+	  echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice ss"; \
+	  echo ".include ../netlist/wurx_detector.spice"; \
+	  echo ".temp -40"; \
+	  tail -n +2 benches/coupler.sp | sed 's/^\.param vdd=1\.8$$/.param vdd=1.62/'; } > build/probe/coupler_ss_cold.sp
+	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/probe/.spiceinit
+	cd build/probe && ngspice -b coupler_ss_cold.sp > coupler_ss_cold.log 2>&1
+	grep -E '^(level_|ratio_|c[1q]_ff)' build/probe/coupler_ss_cold.log
