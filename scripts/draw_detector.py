@@ -110,12 +110,12 @@ BIAS_PORTS = [
 BIAS = [
     ("Reference diode and nMOS mirrors", [
         fet("MR", "n", "ibias ibias vss vss", "core_unit_n_w", "core_unit_n_l"),
-        fet("MN1", "n", "pbias ibias vss vss", "core_unit_n_w", "core_unit_n_l"),
+        fet("MN1", "n", "pbias ibias vss vss", "core_unit_n_w", "core_unit_n_l", m="bias_pref_m"),
         fet("MN2", "n", "plg ibias vss vss", "core_unit_n_w", "core_unit_n_l"),
     ]),
     ("pMOS mirror behind a copy of the bleed switch", [
         fet("MPRS", "p", "pbs vss vdd vdd", "bias_rep_sw_w", "core_bleed_sw_l"),
-        fet("MPR", "p", "pbias pbias pbs vdd", "core_unit_p_w", "core_unit_p_l"),
+        fet("MPR", "p", "pbias pbias pbs vdd", "core_unit_p_w", "core_unit_p_l", m="bias_pref_m"),
         fet("MP1", "p", "vb1 pbias pbs vdd", "core_unit_p_w", "core_unit_p_l"),
         fet("MP2", "p", "vb2 pbias pbs vdd", "core_unit_p_w", "core_unit_p_l"),
         fet("MPD", "p", "iref_dac pbias pbs vdd", "bias_iref_w", "bias_iref_l"),

@@ -104,10 +104,10 @@ ED_BIAS = Cell(
     "doc/ed_bias.md",
     (
         ("MR", "nfet_01v8", "core_unit_n_w", "core_unit_n_l", None, "1"),
-        ("MN1", "nfet_01v8", "core_unit_n_w", "core_unit_n_l", None, "1"),
+        ("MN1", "nfet_01v8", "core_unit_n_w", "core_unit_n_l", None, "bias_pref_m"),
         ("MN2", "nfet_01v8", "core_unit_n_w", "core_unit_n_l", None, "1"),
         ("MPRS", "pfet_01v8", "bias_rep_sw_w", "core_bleed_sw_l", None, "1"),
-        ("MPR", "pfet_01v8", "core_unit_p_w", "core_unit_p_l", None, "1"),
+        ("MPR", "pfet_01v8", "core_unit_p_w", "core_unit_p_l", None, "bias_pref_m"),
         ("MP1", "pfet_01v8", "core_unit_p_w", "core_unit_p_l", None, "1"),
         ("MP2", "pfet_01v8", "core_unit_p_w", "core_unit_p_l", None, "1"),
         ("MPD", "pfet_01v8", "bias_iref_w", "bias_iref_l", None, "1"),

@@ -34,14 +34,14 @@ SIZE_ORDER = [
     "core_load_w", "core_load_l", "core_load_nf", "core_ctl_w", "core_ctl_l", "core_ctl_m", "core_ctl_ref_m",
     "core_cmfb_w", "core_cmfb_l", "core_tail_sw_w", "core_tail_sw_l", "core_tail_sw_nf", "core_bleed_sw_w",
     "core_bleed_sw_l", "core_bleed_sw_nf", "core_cmfb_sw_w", "core_cmfb_sw_l", "core_short_w", "core_short_l",
-    "core_cc_w", "core_cc_l", "core_rb_l", "core_rcm_l", "core_rdeg_l", "bias_rep_sw_w", "bias_iref_w",
-    "bias_iref_l", "bias_quad_rep_w", "bias_m1_rep_w", "bias_load_rep_w", "bias_rd_l", "bias_rt_l",
+    "core_cc_w", "core_cc_l", "core_rb_l", "core_rcm_l", "core_rdeg_l", "bias_pref_m", "bias_rep_sw_w",
+    "bias_iref_w", "bias_iref_l", "bias_quad_rep_w", "bias_m1_rep_w", "bias_load_rep_w", "bias_rd_l", "bias_rt_l",
     "bias_vref_top_l", "bias_vref_bot_l", "bias_vref_sw_w", "bias_inv_wn", "bias_inv_wp", "bias_inv_l",
 ]
 DERIVED = {"core_tail_m", "core_bleed_m", "core_ctl_m", "core_rb_l", "bias_rep_sw_w", "bias_quad_rep_w",
            "bias_m1_rep_w", "bias_load_rep_w", "bias_rd_l", "bias_rt_l", "bias_vref_top_l", "bias_vref_bot_l"}
 COUNTS = {"core_cmfb_tail_m", "core_ctl_ref_m", "core_m1_nf", "core_quad_nf", "core_load_nf",
-          "core_tail_sw_nf", "core_bleed_sw_nf"}
+          "core_tail_sw_nf", "core_bleed_sw_nf", "bias_pref_m"}
 
 # Lengths of the devices in the gm/Id tables
 TABLE_LENGTHS = {"nfet": ("core_m1_l", "core_quad_l", "core_unit_n_l", "core_cmfb_l"),
@@ -334,10 +334,10 @@ CORE_RESISTORS = [
 ]
 BIAS_FETS = [
     ("MR", "n", "ibias", "ibias", "vss", "vss", "core_unit_n_w", "core_unit_n_l", 1, 1),
-    ("MN1", "n", "pbias", "ibias", "vss", "vss", "core_unit_n_w", "core_unit_n_l", 1, 1),
+    ("MN1", "n", "pbias", "ibias", "vss", "vss", "core_unit_n_w", "core_unit_n_l", 1, "bias_pref_m"),
     ("MN2", "n", "plg", "ibias", "vss", "vss", "core_unit_n_w", "core_unit_n_l", 1, 1),
     ("MPRS", "p", "pbs", "vss", "vdd", "vdd", "bias_rep_sw_w", "core_bleed_sw_l", 1, 1),
-    ("MPR", "p", "pbias", "pbias", "pbs", "vdd", "core_unit_p_w", "core_unit_p_l", 1, 1),
+    ("MPR", "p", "pbias", "pbias", "pbs", "vdd", "core_unit_p_w", "core_unit_p_l", 1, "bias_pref_m"),
     ("MP1", "p", "vb1", "pbias", "pbs", "vdd", "core_unit_p_w", "core_unit_p_l", 1, 1),
     ("MP2", "p", "vb2", "pbias", "pbs", "vdd", "core_unit_p_w", "core_unit_p_l", 1, 1),
     ("MPD", "p", "iref_dac", "pbias", "pbs", "vdd", "bias_iref_w", "bias_iref_l", 1, 1),
@@ -702,45 +702,54 @@ def derive_static(budget, sizes, passives, tables, vdd):
 
 
 def bleed_split(budget, sizes, m1_ua, load_ua):
-    """Control and fixed bleed units from the current balance of one side."""
+    """Control and fixed bleed units from the current balance of one side.
+
+    A control unit carries its share of the current of the diode MD, which is
+    I(MB) at the CMFB's nominal point, core_cmfb_tail_m nMOS units.
+    """
     design = budget["design"]
-    control_unit = design["unit_ua"] * sizes["core_cmfb_tail_m"] / sizes["core_ctl_ref_m"]
+    md_ua = design["unit_ua"] * sizes["core_cmfb_tail_m"]
+    control_unit = md_ua / sizes["core_ctl_ref_m"]
     ctl = control_units(design["ctl_fraction"], m1_ua, control_unit)
     bleed = bleed_units(m1_ua, load_ua, ctl * control_unit, design["unit_ua"])
     return ctl, bleed, control_unit
 
 
-def rep_switch(budget, sizes, dac_iref_ua, control_unit):
+def rep_switch(budget, sizes, iref_ua, control_unit):
+    """Width of MPRS at the current density of MBS, with MPD's current iref_ua."""
     unit = budget["design"]["unit_ua"]
-    # Both sides' bleeding and the control diode's 5 uA pass the bleed switch
+
+    # Both sides' bleeding and the control diode MD pass the bleed switch
     switch_ua = (2 * (sizes["core_bleed_m"] * unit + sizes["core_ctl_m"] * control_unit)
                  + sizes["core_cmfb_tail_m"] * unit)
-    # MPR, MP1, MP2 and the DAC reference pass its copy
-    copy_ua = 3 * unit + dac_iref_ua
+
+    # MPR, MP1, MP2 and MPD pass its copy
+    copy_ua = (sizes["bias_pref_m"] + 2) * unit + iref_ua
     return switch_width(sizes["core_bleed_sw_w"], switch_ua, copy_ua), switch_ua, copy_ua
 
 
 def balance(budget, sim, corners, sizes, conditions, dac_iref_ua, passes=5):
     """Fixed and controlled bleeding from I(M1) and I(load) at the nominal corner.
 
-    The first pass starts from the design currents. The split is final once a run
-    with it gives the same split again.
+    The first pass starts from the design currents and the DAC's design reference
+    current. The split is final once a run with it gives the same split again.
+    Returns the split, the control unit and the currents of the last run, MPD's among them.
     """
     design = budget["design"]
     nominal = budget["roles"]["nominal"]
-    m1_ua, load_ua = design["tail_ua"] / 2, design["load_ua"]
+    m1_ua, load_ua, iref_ua = design["tail_ua"] / 2, design["load_ua"], dac_iref_ua
     used = None
     for attempt in range(1, passes + 1):
         ctl, bleed, control_unit = bleed_split(budget, sizes, m1_ua, load_ua)
         if (ctl, bleed) == used:
-            return ctl, bleed, control_unit, m1_ua, load_ua
+            return ctl, bleed, control_unit, m1_ua, load_ua, iref_ua
         used = (ctl, bleed)
         sizes.update({"core_ctl_m": ctl, "core_bleed_m": bleed})
-        sizes["bias_rep_sw_w"] = rep_switch(budget, sizes, dac_iref_ua, control_unit)[0]
+        sizes["bias_rep_sw_w"] = rep_switch(budget, sizes, iref_ua, control_unit)[0]
         say(f"  pass {attempt}: {bleed} bleed units and {ctl} control units per side, "
             f"from I(M1) {m1_ua:.2f} uA and I(load) {load_ua:.2f} uA")
         values = run_core(sim, nominal, corners[nominal], sizes, conditions, small_signal=False)
-        m1_ua, load_ua = 1e6 * values["id_m1"], 1e6 * abs(values["id_load"])
+        m1_ua, load_ua, iref_ua = 1e6 * values["id_m1"], 1e6 * abs(values["id_load"]), 1e6 * values["iref"]
     raise SizingError(f"the bleed split does not settle in {passes} passes")
 
 
@@ -770,8 +779,9 @@ def size_core(budget, dac_budget, dac, sim):
 
     # Balance the bleeding
     say("Balancing the bleeding at " + nominal)
-    _, _, control_unit, m1_ua, load_ua = balance(budget, sim, corners, sizes, conditions, dac_sizes["dac_iref_ua"])
-    sizes["bias_rep_sw_w"], switch_ua, copy_ua = rep_switch(budget, sizes, dac_sizes["dac_iref_ua"], control_unit)
+    _, _, control_unit, m1_ua, load_ua, iref_ua = balance(budget, sim, corners, sizes, conditions,
+                                                          dac_sizes["dac_iref_ua"])
+    sizes["bias_rep_sw_w"], switch_ua, copy_ua = rep_switch(budget, sizes, iref_ua, control_unit)
 
     # Simulate every corner
     say("Simulating the core and bias at every corner")
@@ -790,7 +800,7 @@ def size_core(budget, dac_budget, dac, sim):
     # Report characterisation, sizes and budgets
     say()
     report_tables(budget, tables, passives, sizes, sigma_quad, sigma_load)
-    report_corners(corners, runs, figures)
+    report_corners(corners, runs, figures, sizes["core_cmfb_tail_m"] * design["unit_ua"])
     basis = bases(budget, sizes, caps, rb_corner, m1_ua, load_ua, control_unit, switch_ua, copy_ua)
     say()
     say("Core and bias sizes")
@@ -858,7 +868,7 @@ def report_tables(budget, tables, passives, sizes, sigma_quad, sigma_load):
     say()
 
 
-def report_corners(corners, runs, figures):
+def report_corners(corners, runs, figures, mb_ua):
     say("Core and bias at each corner (wells at the DAC's mid-code level)")
     rows = []
     for name in corners:
@@ -872,7 +882,7 @@ def report_corners(corners, runs, figures):
     table(["corner", "I(M1) uA", "I(load) uA", "I(quad) uA", "I(MB) uA", "out CM V", "vref V", "tail V",
            "supply uA", "Ro kOhm", "Cout fF", "BW MHz", "Gtrim"], rows)
     say("  The supply is the current into vdd of the core and bias. It includes the DAC reference current from MPD")
-    say("  and leaves out the ibias reference. I(MB) is 5 uA at the CMFB's nominal point.")
+    say(f"  and leaves out the ibias reference. I(MB) is {mb_ua:g} uA at the CMFB's nominal point.")
 
 
 def bases(budget, sizes, caps, rb_corner, m1_ua, load_ua, control_unit, switch_ua, copy_ua):
@@ -892,10 +902,12 @@ def bases(budget, sizes, caps, rb_corner, m1_ua, load_ua, control_unit, switch_u
         "bias_vref_bot_l": f"{targets['vref_fraction']:.4f} vdd at {targets['divider_ua']:g} uA, nearest um",
         "core_rb_l": f"longest whole um with Rb C <= {targets['gate_tau_ns']:g} ns, C {cap['m1'] * 1e12:.2f} pF "
                      f"(M1 node) and {cap['quad'] * 1e12:.2f} pF (quad node) at {rb_corner}",
-        "core_ctl_m": f"at least {design['ctl_fraction']:g} x I(M1) {m1_ua:.2f} uA in {control_unit:g} uA units",
+        "core_ctl_m": f"at least {design['ctl_fraction']:g} x I(M1) {m1_ua:.2f} uA in units of "
+                      f"I(MD) {sizes['core_cmfb_tail_m'] * unit:g} uA / {sizes['core_ctl_ref_m']}",
         "core_bleed_m": f"I(M1) {m1_ua:.2f} - I(load) {load_ua:.2f} - control {sizes['core_ctl_m'] * control_unit:g} uA"
                         f", nearest {unit:g} uA unit",
-        "bias_rep_sw_w": f"bleed switch width x {copy_ua:g} uA / {switch_ua:g} uA, to 0.01 um",
+        "bias_rep_sw_w": f"bleed switch width x {copy_ua:.2f} uA / {switch_ua:g} uA, to 0.01 um "
+                         f"(MPD {copy_ua - (sizes['bias_pref_m'] + 2) * unit:.2f} uA at {nominal})",
     })
     return basis
 

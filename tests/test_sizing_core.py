@@ -32,8 +32,9 @@ def budget():
 
 def test_budget_loads():
     loaded = budget()
-    assert loaded["design"]["tail_ua"] == 260.0
+    assert loaded["design"]["tail_ua"] == 270.0
     assert loaded["fixed"]["core_m1_w"] == 80
+    assert loaded["fixed"]["bias_pref_m"] == 2
     assert loaded["roles"] == {"nominal": "tt", "gain": "ss_hot"}
     assert set(loaded["fixed"]) | size_core.DERIVED == set(size_core.SIZE_ORDER)
     assert all(reason for reason in loaded["fixed_reasons"].values())
@@ -76,11 +77,14 @@ def test_garbled_budget_fails():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("tail_ua = { value = 260.0,", "tail_ua = { value = -260.0,", "design.tail_ua"),
+    ("tail_ua = { value = 270.0,", "tail_ua = { value = -270.0,", "design.tail_ua"),
     ('core_m1_w = { value = 80, reason = "input pair in moderate inversion near 1.6 uA/um, for gm1 per tail current" }\n',
      "", "lacks fixed.core_m1_w"),
     ('reason = "input pair fingers, 5 um each"', 'reason = " "', "core_m1_nf has no reason"),
     ("core_m1_nf = { value = 16,", "core_m1_nf = { value = 16.5,", "fixed.core_m1_nf"),
+    ("bias_pref_m = { value = 2,", "bias_pref_m = { value = 2.5,", "fixed.bias_pref_m"),
+    ("bias_pref_m = { value = 2,", "bias_pref_m = { value = 0,", "fixed.bias_pref_m"),
+    ("bias_pref_m = { value = 2,", "bias_pref_n = { value = 2,", "lacks fixed.bias_pref_m"),
     ("[fixed]\n", "[fixed]\ncore_tail_m = { value = 52, reason = \"by hand\" }\n", "unknown entries: core_tail_m"),
     ('gain = "ss_hot"', 'gain = "ss_cold"', "'ss_cold'"),
     ("gate_tau_ns = 25.0", "gate_tau_ns = 35.01", "above the 35 ns"),
@@ -105,10 +109,10 @@ def test_tau_at_the_settling_limit_is_accepted(tmp_path):
 # Units and replicas
 
 def test_replica_width_by_hand():
-    # 80 um carrying 130 uA, copied at 5 uA: 80 * 5 / 130 = 3.0769 um
-    assert size_core.replica_width(80, 130.0, 5.0, "M1 replica") == 3.08
-    # 16 um carrying 14.7 uA: 16 * 5 / 14.7 = 5.442 um
-    assert size_core.replica_width(16, 14.7, 5.0, "load replica") == 5.44
+    # 80 um carrying 135 uA, copied at 5 uA: 80 * 5 / 135 = 2.963 um
+    assert size_core.replica_width(80, 135.0, 5.0, "M1 replica") == 2.96
+    # 32 um at L 4 carrying 14.7 uA: 32 * 5 / 14.7 = 10.884 um
+    assert size_core.replica_width(32, 14.7, 5.0, "load replica") == 10.88
 
 
 def test_replica_width_just_below_minimum_fails():
@@ -118,28 +122,36 @@ def test_replica_width_just_below_minimum_fails():
 
 
 def test_unit_count_rounds_to_nearest():
-    assert size_core.unit_count(260.0, 5.0, "tail") == 52
-    assert size_core.unit_count(262.4, 5.0, "tail") == 52
-    assert size_core.unit_count(262.5, 5.0, "tail") == 53
+    assert size_core.unit_count(270.0, 5.0, "tail") == 54
+    assert size_core.unit_count(272.49, 5.0, "tail") == 54
+    assert size_core.unit_count(272.5, 5.0, "tail") == 55
+    assert size_core.unit_count(267.5, 5.0, "tail") == 54
+    assert size_core.unit_count(267.49, 5.0, "tail") == 53
     assert size_core.unit_count(2.5, 5.0, "tail") == 1
     with pytest.raises(size_core.SizingError, match="less than half a unit"):
         size_core.unit_count(2.4, 5.0, "tail")
 
 
 def test_control_units_round_up():
-    # 0.25 * 121.71 / 2.5 = 12.17 units, so 13
-    assert size_core.control_units(0.25, 121.71, 2.5) == 13
-    # Exactly 12 units need no thirteenth
-    assert size_core.control_units(0.25, 120.0, 2.5) == 12
-    assert size_core.control_units(0.25, 120.001, 2.5) == 13
+    # 0.25 * 128.47 / 5 = 6.42 units of 5 uA, so 7
+    assert size_core.control_units(0.25, 128.47, 5.0) == 7
+    # Exactly 6 units need no seventh, and exactly 7 no eighth
+    assert size_core.control_units(0.25, 120.0, 5.0) == 6
+    assert size_core.control_units(0.25, 120.001, 5.0) == 7
+    assert size_core.control_units(0.25, 140.0, 5.0) == 7
+    assert size_core.control_units(0.25, 140.001, 5.0) == 8
     with pytest.raises(size_core.SizingError, match="no control unit"):
         size_core.control_units(0.0, 121.71, 2.5)
 
 
 def test_bleed_units_by_hand():
-    # 121.71 - 14.14 - 13 * 2.5 = 75.07 uA, 15 units of 5 uA
-    assert size_core.bleed_units(121.71, 14.14, 32.5, 5.0) == 15
-    assert size_core.bleed_units(121.71, 14.14, 32.5 - 2.6, 5.0) == 16
+    # 128.47 - 15.14 - 7 * 5 = 78.33 uA, 16 units of 5 uA
+    assert size_core.bleed_units(128.47, 15.14, 35.0, 5.0) == 16
+    # Just past either half unit: 82.51 uA gives 17 units and 77.49 uA gives 15
+    assert size_core.bleed_units(132.63, 15.14, 35.0, 5.0) == 16
+    assert size_core.bleed_units(132.65, 15.14, 35.0, 5.0) == 17
+    assert size_core.bleed_units(127.65, 15.14, 35.0, 5.0) == 16
+    assert size_core.bleed_units(127.63, 15.14, 35.0, 5.0) == 15
 
 
 def test_bleed_just_below_half_a_unit_fails():
@@ -151,13 +163,48 @@ def test_bleed_just_below_half_a_unit_fails():
 def test_bleed_split_and_switch_copy():
     loaded = budget()
     sizes = dict(loaded["fixed"])
-    ctl, bleed, control_unit = size_core.bleed_split(loaded, sizes, 121.71, 14.14)
-    assert (ctl, bleed, control_unit) == (13, 15, 2.5)
+    ctl, bleed, control_unit = size_core.bleed_split(loaded, sizes, 128.47, 15.14)
+    # MD carries 2 units, 10 uA, shared by its 2 control units
+    assert (ctl, bleed, control_unit) == (7, 16, 5.0)
     sizes.update({"core_ctl_m": ctl, "core_bleed_m": bleed})
-    width, switch_ua, copy_ua = size_core.rep_switch(loaded, sizes, 1.0, control_unit)
-    # 2 * (15 * 5 + 13 * 2.5) + 5 = 220 uA through MBS, 3 * 5 + 1 = 16 uA through its copy
-    assert (switch_ua, copy_ua) == (220.0, 16.0)
-    assert width == 7.27
+    width, switch_ua, copy_ua = size_core.rep_switch(loaded, sizes, 0.808, control_unit)
+    # 2 * (16 * 5 + 7 * 5) + 10 = 240 uA through MBS, 2 * 5 + 5 + 5 + 0.808 uA through its copy
+    assert switch_ua == 240.0
+    assert copy_ua == pytest.approx(20.808)
+    # 100 * 20.808 / 240 = 8.67 um
+    assert width == 8.67
+
+
+def test_control_unit_follows_the_md_current():
+    loaded = budget()
+    sizes = {**loaded["fixed"], "core_cmfb_tail_m": 1}
+    # One unit in MD gives 2.5 uA control units: 0.25 * 128.47 / 2.5 = 12.85, so 13
+    ctl, bleed, control_unit = size_core.bleed_split(loaded, sizes, 128.47, 15.14)
+    assert (ctl, bleed, control_unit) == (13, 16, 2.5)
+    sizes = {**loaded["fixed"], "core_cmfb_tail_m": 3}
+    # 15 uA in MD gives 7.5 uA units: 0.25 * 128.47 / 7.5 = 4.28, so 5 (37.5 uA)
+    assert size_core.bleed_split(loaded, sizes, 128.47, 15.14) == (5, 15, 7.5)
+
+
+def test_switch_copy_follows_the_pbias_reference():
+    loaded = budget()
+    sizes = {**loaded["fixed"], "core_ctl_m": 7, "core_bleed_m": 16}
+    # One unit in MPR takes 5 uA from the copy: 15.808 uA, 100 * 15.808 / 240 = 6.59 um
+    width, _, copy_ua = size_core.rep_switch(loaded, {**sizes, "bias_pref_m": 1}, 0.808, 5.0)
+    assert copy_ua == pytest.approx(15.808)
+    assert width == 6.59
+    width, _, copy_ua = size_core.rep_switch(loaded, {**sizes, "bias_pref_m": 3}, 0.808, 5.0)
+    assert copy_ua == pytest.approx(25.808)
+    assert width == 10.75
+
+
+def test_switch_copy_just_below_minimum_fails():
+    loaded = budget()
+    sizes = {**loaded["fixed"], "core_ctl_m": 7, "core_bleed_m": 16, "core_bleed_sw_w": 5}
+    # 5 * 20.16 / 240 = 0.42 um
+    assert size_core.rep_switch(loaded, sizes, 0.16, 5.0)[0] == 0.42
+    with pytest.raises(size_core.SizingError, match="bleed switch copy of 0.41 um"):
+        size_core.rep_switch(loaded, {**sizes, "core_bleed_sw_w": 4.9}, 0.16, 5.0)
 
 
 # Resistor lengths
@@ -187,10 +234,10 @@ def test_static_sizes_by_hand():
     tables = {(corner, "nfet", length): flat for corner in loaded["table_corners"]
               for length in (sizes["core_m1_l"], sizes["core_quad_l"])}
     derived, caps, _ = size_core.derive_static(loaded, sizes, passives, tables, 1.8)
-    assert derived["core_tail_m"] == 52
-    assert derived["bias_m1_rep_w"] == 3.08
+    assert derived["core_tail_m"] == 54
+    assert derived["bias_m1_rep_w"] == 2.96
     assert derived["bias_quad_rep_w"] == 19.73
-    assert derived["bias_load_rep_w"] == 5.44
+    assert derived["bias_load_rep_w"] == 10.88
     assert derived["bias_rt_l"] == 24
     assert derived["bias_rd_l"] == 49
     # 1.8 V / 5 uA = 360 kOhm, split 0.3333 and 0.6667: 120 kOhm and 240 kOhm
@@ -330,12 +377,16 @@ def test_worst_in_either_order(order):
 
 def test_device_lines_carry_mult():
     sizes = dict(budget()["fixed"])
-    sizes.update({"core_tail_m": 52, "core_bleed_m": 15, "core_ctl_m": 13, "core_rb_l": 12,
-                  "bias_rep_sw_w": 7.3, "bias_quad_rep_w": 20, "bias_m1_rep_w": 3.3, "bias_load_rep_w": 5.44,
+    sizes.update({"core_tail_m": 54, "core_bleed_m": 16, "core_ctl_m": 7, "core_rb_l": 12,
+                  "bias_rep_sw_w": 7.3, "bias_quad_rep_w": 20, "bias_m1_rep_w": 3.3, "bias_load_rep_w": 10.88,
                   "bias_rd_l": 48, "bias_rt_l": 24, "bias_vref_top_l": 130, "bias_vref_bot_l": 260})
     lines = size_core.slice_netlist(sizes)
     assert lines[0] == ".subckt ed_core " + size_core.CORE_PORTS
-    assert "XMT ts nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 mult=52 m=52" in lines
+    assert "XMT ts nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 mult=54 m=54" in lines
+    assert "XMTA ta nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 mult=2 m=2" in lines
+    assert "XMN1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 mult=2 m=2" in lines
+    assert "XMPR pbias pbias pbs vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 mult=2 m=2" in lines
+    assert "XMP1 vb1 pbias pbs vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 mult=1 m=1" in lines
     assert "XM1 na g1p tail vss sky130_fd_pr__nfet_01v8 L=0.25 W=80 nf=16 mult=1 m=1" in lines
     assert "XRB1P vb1 g1p vss sky130_fd_pr__res_high_po_0p35 L=12 mult=1 m=1" in lines
     assert "XMPRS pbs vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=7.3 nf=1 mult=1 m=1" in lines

@@ -53,6 +53,7 @@ core_cc_l 16
 core_rb_l 10
 core_rcm_l 600
 core_rdeg_l 200
+bias_pref_m 3
 bias_rep_sw_w 6.1
 bias_iref_w 0.5
 bias_iref_l 1.2

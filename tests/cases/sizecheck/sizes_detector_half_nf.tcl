@@ -38,6 +38,7 @@ set core_cc_l 16
 set core_rb_l 10
 set core_rcm_l 600
 set core_rdeg_l 200
+set bias_pref_m 3
 set bias_rep_sw_w 6.1
 set bias_iref_w 0.5
 set bias_iref_l 1.2

@@ -1,6 +1,6 @@
 # Eupane
 
-Eupane is a Magic layout-primitive library for SKY130 and the 405 MHz self-mixing envelope detector slice of an implant's wake-up receiver that is built from it. Every device is a 1.8 V `nfet_01v8`, `pfet_01v8` or a `res_high_po` resistor, and every layout is drawn by the project's own Magic Tcl generators. The slice's first cell is the 6-bit bulk-trim DAC `trim_dac`, described in `doc/trim_dac.md`.
+Eupane is a Magic layout-primitive library for SKY130 and the 405 MHz self-mixing envelope detector slice of an implant's wake-up receiver that is built from it. Every device is a 1.8 V `nfet_01v8`, `pfet_01v8` or a `res_high_po` resistor, and every layout is drawn by the project's own Magic Tcl generators. The slice `wurx_detector` joins three cells: the self-mixing core `ed_core` (`doc/ed_core.md`), its bias `ed_bias` (`doc/ed_bias.md`) and the 6-bit bulk-trim DAC `trim_dac` (`doc/trim_dac.md`). The DAC is laid out and signed off. The core and bias exist as schematics, and their rows are held on the schematic until their layouts exist (`doc/core_runs.md` gives the figures).
 
 ## Getting started
 
@@ -22,18 +22,20 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 | folder | contents |
 |---|---|
 | `prim/` | Magic Tcl primitive generators: unit-current array, matched resistor array, drawing helpers |
-| `design/` | xschem schematic and symbol of `trim_dac`, its layout generator and the sizes file `sizes.tcl` |
-| `sizing/` | the DAC sizing script and its budget |
+| `design/` | xschem schematics and symbols of `trim_dac`, `ed_core`, `ed_bias` and `wurx_detector`, the DAC's layout generator and the sizes file `sizes.tcl` |
+| `sizing/` | the sizing scripts of the DAC and of the core and bias, with their budgets |
 | `benches/` | ngspice testbenches and their post scripts |
-| `scripts/` | the schematic size check |
+| `scripts/` | the schematic size check, the drawing script of the core schematics and the junction estimate of the schematic netlists |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | unit tests, their inputs in `cases/` and the planted faults in `faults/` |
 
 ## Sizes
 
-The sizes of every device live in `design/sizes.tcl`, which `make sizes` writes from `sizing/dac_budget.toml`. The layout generators read it directly. The schematic holds the same numbers, and `tests/test_schematic_sizes.py` fails on any device whose size differs from the file, so a change of sizes must be drawn into the schematic too.
+The sizes of every device live in `design/sizes.tcl`, which `make sizes` writes with `sizing/size_core.py` from `sizing/dac_budget.toml` and `sizing/core_budget.toml`. It prints every budget with its margin, met or unmet. The layout generators read the file directly. `make schematics` redraws the schematics of `ed_core`, `ed_bias` and `wurx_detector` from it with `scripts/draw_detector.py`. The DAC schematic is not generated and holds literal copies of its sizes. `tests/test_schematic_sizes.py` fails on any device whose size differs from the file, so after `make sizes` you run `make schematics` and copy any new DAC size into `trim_dac.sch`.
+
+The schematic netlists are LVS netlists without diffusion areas. `make netlist` adds the kit's own estimate of each transistor's drain and source areas (`scripts/junctions.awk`), so that the schematic runs see junction capacitance. Netgen drops these properties before it compares.
 
 ## Working on a bench
 
-While you design, `signoff sim signoff/detector.toml dac --corner tt` runs one bench on the extracted layout and prints all that it prints, and `--schematic` runs it on the schematic instead. Add `--samples 0` to leave out mismatch.
+While you design, `signoff sim signoff/detector.toml dac --corner tt` runs one bench on the extracted layout and prints all that it prints, and `--schematic` runs it on the schematic instead. Add `--samples 0` to leave out mismatch. The slice benches are `gain`, `gaintrim`, `bandwidth`, `settle`, `supply`, `trim`, `curve` and `coupler`. Two probes run outside the sign-off run: `make coupler-crossing` runs the coupler probe at the `ss` cold crossing, and `benches/am_check.sp` is the amplitude-modulated cross-check of the bandwidth (`doc/core_runs.md` says how it was run).

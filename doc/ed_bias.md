@@ -23,10 +23,10 @@ Each device uses the sizes named in its kind column from `design/sizes.tcl`. A t
 | device | kind | drain | gate | source | bulk | count |
 |---|---|---|---|---|---|---|
 | `MR` reference diode | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `ibias` | `ibias` | `vss` | `vss` | 1 |
-| `MN1` mirror | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `pbias` | `ibias` | `vss` | `vss` | 1 |
+| `MN1` mirror | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `pbias` | `ibias` | `vss` | `vss` | m = `bias_pref_m` |
 | `MN2` mirror | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `plg` | `ibias` | `vss` | `vss` | 1 |
 | `MPRS` bleed switch copy | pfet_01v8, `bias_rep_sw_w` / `core_bleed_sw_l` | `pbs` | `vss` | `vdd` | `vdd` | 1 |
-| `MPR` pMOS diode | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `pbias` | `pbias` | `pbs` | `vdd` | 1 |
+| `MPR` pMOS diode | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `pbias` | `pbias` | `pbs` | `vdd` | m = `bias_pref_m` |
 | `MP1` mirror | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `vb1` | `pbias` | `pbs` | `vdd` | 1 |
 | `MP2` mirror | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `vb2` | `pbias` | `pbs` | `vdd` | 1 |
 | `MPD` DAC reference | pfet_01v8, `bias_iref_w` / `bias_iref_l` | `iref_dac` | `pbias` | `pbs` | `vdd` | 1 |
