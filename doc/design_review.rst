@@ -34,7 +34,9 @@ Findings R1 to R10
      - The ``bandwidth`` bench, and one ``tt`` run with a 10 mV tone
        amplitude-modulated at 0.1 and 1 times the measured frequency
        (issue 3).
-     - open, issue 3
+     - met on the schematic: 5.57 MHz at ``tt``, and the modulated tone
+       gives -2.99 dB at that frequency (Detector core runs, section
+       Cross-checks)
    * - R2
      - With a unit near 0.5 um wide, the ``dac_msb_half`` fault draws a
        0.25 um device, below the kit minimum and the smallest model bin. DRC
@@ -59,7 +61,9 @@ Findings R1 to R10
        the quad gates straight from the RF input is allowed instead.
      - An AC probe of each coupler at all five corners and the ``ss`` cold
        crossing, and the ``gain`` bench with the real couplers (issue 3).
-     - open, issue 3
+     - met on the schematic: 1.39 pF to 1.61 pF at the five corners and
+       1.49 pF to 1.53 pF at the ``ss`` cold crossing (Detector core runs,
+       section Couplers)
    * - R4
      - With real couplers, about 90 fF at each output and the thermal voltage
        and ``gm1`` of ``ss_hot``, the gain-bandwidth product falls to about
@@ -70,7 +74,9 @@ Findings R1 to R10
        ``ss_hot`` and 24 dB and 6 MHz at ``tt``.
      - The ``gain`` and ``bandwidth`` benches at all corners, on the
        schematic and then on the extracted slice (issue 3).
-     - open, issue 3
+     - open: the schematic gives 21.6 dB and 5.6 MHz at ``tt`` and 18.0 dB
+       at ``ss_hot``, so neither the 24 dB target nor row 1 at ``ss_hot`` is
+       met (Detector core runs, and the core note's Design limits)
    * - R5
      - With the first-cut quad the output offset sigma is about 140 mV, as
        large as the signal. A span of plus or minus 240 mV covers only
@@ -83,7 +89,9 @@ Findings R1 to R10
        a step of at most 6.5 mV.
      - The offset Monte Carlo on the schematic before layout, then the
        ``trim`` bench at 40 samples in CI and 500 in ``make mc`` (issue 3).
-     - open, issue 3
+     - open: 69 mV sigma over 40 samples at ``tt``; 39 samples trim within
+       2.7 mV and sample 14 lies beyond the trim range (Detector core runs,
+       section Mismatch). ``make mc`` is not built yet
    * - R6
      - An 80 ns share for the output pole needs 4.6 MHz, not 3 MHz. At 3 MHz
        the settling budget sums to 322 ns, and couplers of 0.5 pF to 1 pF on
@@ -93,7 +101,9 @@ Findings R1 to R10
        resistor stays at or below about 35 ns over its node capacitance, or
        the node stays charged in sleep and the sleep current is stated.
      - The ``settle`` bench at all corners (issue 3).
-     - open, issue 3
+     - open: 60 ns to 137 ns at four corners on the schematic; at ``ss_hot``
+       the final-value check fails by 0.07 %, because the replica bias
+       stack recovers slowly after the enable edge (Detector core runs)
    * - R7
      - The DAC unit gate node (about 1.6 pF) recharged from 5 uA reaches 95 %
        only about 320 ns after ``en``. A sample at three to four sigma of
@@ -144,7 +154,8 @@ Findings R1 to R10
        0.1 dB.
      - ``.ci/run`` printing each step's wall time (issue 2), and a recorded
        comparison of the 50 ps and 100 ps ``gain`` runs at ``tt`` (issue 3).
-     - wall times printed (issue 2), step comparison open (issue 3)
+     - wall times printed (issue 2); 50 ps and 100 ps agree within 0.03 dB
+       at ``tt`` (Detector core runs, section Cross-checks)
 
 Cases from a second review of the plan
 --------------------------------------
@@ -164,10 +175,12 @@ simulated for them.
        bleeding. A few percent of mismatch in M1/M2, the tail or the bleeding
        can starve a quad pair and halve the gain, and no mismatch run
        measures gain.
-     - Not built yet (core, issue 3), listed. The core must budget each
-       side's quad current error from M1/M2, tail and bleeding mismatch, size
-       or regulate the bleeding to hold it, and run the ``gain`` bench over
-       the mismatch samples in ``make mc`` against 21 dB.
+     - Fix taken in issue 3. The common-mode loop trims part of the
+       bleeding until each quad side carries the load current, so the quad
+       current no longer depends on the tail and bleeding mismatch. The
+       ``gaintrim`` bench reads 21.23 dB to 21.76 dB at the trimmed code
+       over the 40 samples in CI (Detector core runs). The 500 samples of
+       ``make mc`` are not run yet.
    * - 2\. Step at the corners
      - The 9 mV step allowed at the corners cannot hold 5 mV. With 0.5 LSB
        DNL at the transition the step there is 13.5 mV, which leaves up to
@@ -184,9 +197,10 @@ simulated for them.
        600 ns, which may itself be unsettled if a bias node is slow. An output of
        F (1 - 0.45 exp(-t / 1 us)) passes while it is still 33 % low at
        300 ns.
-     - Not built yet, listed. The ``settle`` bench (issue 3) must take its
-       final value from the ``gain`` bench's ``Vd_on`` at the same corner and
-       fail if the 500 ns to 600 ns mean differs from it by more than 2 %.
+     - Built in issue 3. The ``settle`` bench repeats the gain run for its
+       final value and fails when the 500 ns to 600 ns mean differs from it
+       by more than 2 %. It fails at ``ss_hot`` by 0.07 %, which is listed
+       under the settling row.
    * - 4\. Common-mode loop
      - No bench checks the stability of the common-mode loop or the output
        common-mode level. The 230 kOhm sense source with about 30 fF gives a
@@ -195,13 +209,13 @@ simulated for them.
      - Not built yet, listed. A project bench on the extracted slice, at all
        corners and the crossings, must measure the common-mode level, its
        settling within 100 ns after enable and the loop phase margin, each
-       against a stated limit.
+       against a stated limit. The supply bench prints the level at 1.8 V,
+       0.675 to 0.698 of ``vdd`` (Detector core runs).
    * - 5\. Output polarity
      - The output polarity is not defined, and the rows accept either sense
        because they use the size of a change and the absolute offset.
-     - DAC side defined, output side not built yet, listed. A tone must raise
-       ``out_p - out_n``, the ``gain`` and ``trim`` benches must fail on the
-       wrong sign, and the port table must state which way a rising trim code
-       moves the output. Issue 2 fixes the well side, where a rising code
-       raises ``V(bulk_p) - V(bulk_n)`` (the Trim DAC design note). The
-       output direction follows from the core (issue 3).
+     - Built. A tone raises ``out_p - out_n`` and a rising code lowers it
+       (the Detector core note). The ``gain`` and ``gaintrim`` post script
+       fails when a tone does not raise the output, and the ``trim`` post
+       script fails when a rising code does not lower it. Issue 2 fixed the
+       well side, where a rising code raises ``V(bulk_p) - V(bulk_n)``.

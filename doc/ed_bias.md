@@ -1,5 +1,11 @@
 # Detector bias
 
+`ed_bias` turns the 5 uA reference into the gate lines and gate bias voltages of the core and the reference current of the DAC. The reference enters the diode `MR`, whose gate line `ibias` is also the gate line of every nMOS source in the core (tail, CMFB tails). `MN1` and `MN2` copy the reference into two pMOS diodes. `MPR` (two units at 10 uA) sets `pbias`, the gate line of the bleeding sources, of the replica stack's sources and of `MPD`, which feeds about 0.8 uA into the DAC's `iref`. `MPL` sets `plg`, the gate of the core's loads, so that each load carries `core_load_w / bias_load_rep_w` times 5 uA.
+
+The gate bias voltages come from a replica of the core's stack. `MR1` is a copy of the input pair at the same current density, standing on `RT`, so that `vb1` puts the core's tail node about 0.25 V above ground. `MRQ` is a copy of a quad device standing on `RD` above the same node, so that `vb2` puts the quad's source nodes about 0.25 V above the tail node. Both voltages track the devices they bias over process and temperature. `MPRS` is an always-on copy of the core's bleed switch, scaled to the current through `pbs`, so that the pMOS sources see the same drop as the core's bleeding.
+
+`vref`, the CMFB reference, is two thirds of `vdd` from the divider `RR1`/`RR2`, which `MRS` cuts while `en` is low. `MIN`/`MIP` make `enb` for the core's switches. Every other branch stays on in sleep, so the sleep current includes the reference, the two pMOS diodes and the replica stack, about 20 uA in all with the DAC's own reference.
+
 ## Ports
 
 | port | direction | function |

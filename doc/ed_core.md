@@ -1,5 +1,17 @@
 # Detector core
 
+`ed_core` is the self-mixing envelope detector of the slice: a double-balanced Gilbert cell whose two ports both take the RF input, so that the output carries the square of the input's envelope. The input pair `M1`/`M2` converts the RF voltage into current, and the quad `M3` to `M6`, in weak inversion, multiplies that current by the same RF voltage. A tone raises `out_p - out_n`. The conversion gain follows the doctoral dissertation on low-power wake-up receivers (Section 3.4.2, Eq. 3.17), `Acv = gm1 Ro / (4 n UT)`, less the losses of the couplers and of the pole at the quad's source nodes.
+
+The RF inputs sit at `vdd` in DC, so every gate is driven through a pfet_01v8 accumulation capacitor (`CP1`, `CN1`, `CPQ`, `CNQ`) and biased through a `res_high_po` resistor from `vb1` (input pair) or `vb2` (quad). The gate of each capacitor is on the RF input, 0.4 V to 0.8 V above its well, so the capacitor stays in accumulation at every corner.
+
+Most of the tail current is bled into the quad's source nodes `na` and `nb` by pMOS sources, so that the quad and the loads carry only about 15 uA per side. Part of the bleeding is fixed (`MBA`, `MBB`) and part is set by the common-mode loop (`MCA`, `MCB`). The loads `M7` and `M8` are fixed pMOS current sources whose gate `plg` comes from a replica in `ed_bias`. The common-mode loop therefore trims the bleeding until the quad carries exactly the load current on each output, which holds the quad current against mismatch of the tail, the pair and the bleeding. Note that this departs from the architecture's plan, in which the loop drove the load gates. With the loads driven, the quad current would be the unregulated difference of the tail and the bleeding.
+
+Each load sits in its own n-well, `bulk_n` for `M7` and `bulk_p` for `M8`, which the DAC drives. Raising `bulk_p` against `bulk_n` weakens `M8`, so a rising trim code lowers `out_p - out_n`. The trim gain `gmb Ro` from the well difference to the output is about 7.
+
+`RCMP` and `RCMN` set the output resistance and sense the common mode at `cm`. The common-mode loop compares `cm` with `vref` in the pair `MA`/`MB`, whose split 10 uA tails are joined by the degeneration resistor `RDEG`. `MB` feeds the diode `MD`, which the control sources mirror. The loop's transconductance is about `2 k / RDEG`, with `k` the ratio of `MCA` to `MD`. It is proportional and has no integrator, so the common mode moves with the current balance by about 10 mV per uA of imbalance.
+
+While `en` is low, the tail, the bleeding and the CMFB tails are cut by series switches and `MSN`/`MSP` short the outputs. The gate lines of every mirror and the gate bias nodes stay biased in sleep, so that no large node has to be recharged at enable.
+
 ## Ports
 
 | port | direction | function |
@@ -62,3 +74,9 @@ Each device uses the sizes named in its kind column from `design/sizes.tcl`. A t
 | `MSP` short switch | pfet_01v8, `core_short_w` / `core_short_l` | `out_p` | `en` | `out_n` | `vdd` | 1 |
 
 Note that the quad devices `M3` to `M6` have their drain pin on `na` or `nb` and their source pin on the output. With `nf` = 2 the kit's area formulas give the drain pin the one shared middle diffusion, and `na` and `nb` are the nodes whose capacitance matters.
+
+## Design limits
+
+The pole at the quad's source nodes sets most of the design. The RF current of `M1` reaches the quad only through the admittance at `na`, in which the quad's own transconductance (`2 Iq / (n UT)`) competes with about 190 fF of drain, source and junction capacitance. More quad current raises that pole but raises the output offset in proportion, and a larger quad lowers its mismatch but adds capacitance. The ratio of the offset sigma to the signal therefore stays near 0.6 to 0.7 for any quad current, so the gain that the trim range can cover is limited. This cut takes about 15 uA per side and a 270 uA tail, which leaves the supply within 5 uA of its limit.
+
+The quad's slope `1 / (n UT)` and its source pole both fall with temperature, so the gain at `ss_hot` lies about 3.6 dB below `tt`. `doc/core_runs.md` gives the figures of every corner and names the runs.

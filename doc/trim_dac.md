@@ -43,7 +43,7 @@ The reference diode and the shared gate node `iref` stay biased while `en` is lo
 
 ## Sizing
 
-`sizing/size_dac.py` derives the sizes from the budget in `sizing/dac_budget.toml` and writes `design/sizes.tcl` (`make sizes`). It characterises the unit nfet and the load resistor with ngspice at every corner and prints each budget with its margin. The table gives what it printed at commit d48c7af, whose sizes are unchanged since.
+`sizing/size_dac.py` derives the sizes from the budget in `sizing/dac_budget.toml`, and `make sizes` writes them into `design/sizes.tcl` together with the core's (`sizing/size_core.py`). It characterises the unit nfet and the load resistor with ngspice at every corner and prints each budget with its margin. The table gives what it printed at commit d48c7af, whose sizes are unchanged since.
 
 | quantity | value | budget |
 |---|---|---|
@@ -55,7 +55,7 @@ The reference diode and the shared gate node `iref` stay biased while `en` is lo
 | output step at the design trim gain of 6 | 5.34 mV at `tt`, 6.17 mV at `ss_hot`, 4.52 mV at `ff_cold` | at most 6.5 mV at every corner |
 | largest well drop, 64 `Iu Rdac` | 32.9 mV | below 100 mV |
 
-The output step is held at 6.5 mV at every corner, not only at `tt`, so that half a step times 1.5 (the DNL allowed at mid-scale) stays within the 5 mV offset limit wherever the part runs. The resistor spread across corners then leaves a span of plus or minus 171 mV at `tt`, which covers four sigma of an output offset up to about 43 mV. The core must therefore hold its output offset sigma to about 43 mV, not the 52 mV of the architecture's budget. The trim gain of 6 is a design estimate. The core's own simulated figure replaces it once the core is sized, and `Rdac` follows.
+The output step is held at 6.5 mV at every corner, not only at `tt`, so that half a step times 1.5 (the DNL allowed at mid-scale) stays within the 5 mV offset limit wherever the part runs. The resistor spread across corners then leaves a span of plus or minus 171 mV at `tt`, which covers four sigma of an output offset up to about 43 mV. The core must therefore hold its output offset sigma to about 43 mV, not the 52 mV of the architecture's budget. The trim gain of 6 is a design estimate. In the slice, two things move the step away from it. The core's simulated trim gain is about 7.4 at `tt` (`make sizes` at commit b61f47f), and `ed_bias` feeds the DAC 0.81 uA instead of 1 uA, so the well step is about 19 % smaller. The two nearly cancel, and the trim bench measures a largest output step of 4.7 mV to 5.9 mV over the five corners on the slice's schematic (sign-off run at commit b61f47f, `doc/core_runs.md`). `Rdac` is therefore left as it is.
 
 The doctoral dissertation on low-power wake-up receivers (Sections 4.6.2 and 4.6.3) gives 5 uA units, 45 uA in all, 2.2 kOhm and 100 mV. Its own sum of `2^(i-2)` weights, 15.75 units, gives 78.75 uA and 173 mV with those values, so its figures do not reconcile and serve only as a comparison. This DAC needs far smaller well steps because the slice's trim gain is larger.
 

@@ -1,0 +1,70 @@
+# Detector core runs on the schematic
+
+These are the runs of the core's third cut (`doc/ed_core.md`, `doc/ed_bias.md`) on the schematic netlist of `wurx_detector`, before any layout. Every figure names its run. Unless a row says otherwise, it comes from `signoff run signoff/detector.toml` on the design of commit b61f47f, called "the sign-off run" below. The schematic netlist carries the kit's estimate of each transistor's diffusion areas (`scripts/junctions.awk`) but no wiring capacitance, so extraction will cost some gain and bandwidth.
+
+## Rows at the five corners
+
+| figure | `tt` | `ss_hot` | `ff_cold` | `fs` | `sf` | limit |
+|---|---|---|---|---|---|---|
+| conversion gain at 10 mV (dB) | 21.58 | **17.98** | 24.22 | 21.19 | 21.98 | at least 21 |
+| bandwidth (MHz) | 5.57 | 5.22 | 6.66 | 5.36 | 5.83 | at least 3, and 4.6 for settling |
+| settling after enable (ns) | 121.8 | **no value** | 59.6 | 136.7 | 71.8 | at most 300 |
+| supply current at 1.8 V (uA) | 319.9 | 320.4 | 316.9 | 320.8 | 319.1 | at most 325 |
+| offset at the best code, no mismatch (mV) | 0.27 | 0.24 | 0.26 | 0.30 | 0.24 | at most 5 |
+| largest trim step (mV) | 5.40 | 4.71 | 5.31 | 5.93 | 4.88 | at most 6.5 |
+| square-law deviation (dB) | 0.19 | 0.16 | 0.23 | | | at most 1 (stretch) |
+| gain spread 401 MHz to 406 MHz (dB) | 0.09 | 0.11 | 0.07 | | | at most 0.5 (stretch) |
+
+The supply row runs every corner at 1.8 V, as the specification states. Asleep, the slice draws 25.2 uA to 25.6 uA from `vdd` (supply bench, same run), on top of the 5 uA reference.
+
+Two rows miss on the schematic:
+- The gain at `ss_hot` is 3.6 dB below `tt`. The quad's slope `1 / (n UT)` is 19 % lower at 85 C, and the pole at the quad's source nodes (about 190 fF against the quad's transconductance) falls with it, so both the magnitude and the phase of the RF current that reaches the quad drop.
+- At `ss_hot` the settle bench's final-value check fails. The mean over 500 ns to 600 ns lies 2.07 % below the gain bench's `Vd_on` (limit 2 %). A longer run of the same deck (hand-run ngspice with the sign-off header, 1.5 us) shows why: the enable edge kicks the `ibias` gate line by 33 mV through the channel charge of the 54 tail units, the pMOS mirrors follow, and the replica stack in `ed_bias` then pulls `vb1` and `vb2`, which carry 3.2 pF of coupler each, back in about 300 ns. A buffered gate line or a stiffer replica stack would cure it, and neither fits the remaining 4 uA of supply budget as drawn.
+
+## Mismatch at `tt`, 40 samples
+
+| figure | result | limit |
+|---|---|---|
+| output offset before trim, at code 32 | sigma 69.4 mV, largest 186 mV | design budget 52 mV sigma |
+| offset at the best code | 39 samples within 2.72 mV, sample 14 at 14.25 mV | at most 5 mV |
+| gain at the trimmed code (`gaintrim` bench) | 21.23 dB to 21.76 dB | at least 21 dB |
+
+Sample 14 starts at -186 mV, beyond the trim range of about plus or minus 170 mV, so it stops at code 0. The offset sigma exceeds the design review's 52 mV because the ratio of offset to signal stays near 0.6 at any quad current (`doc/ed_core.md`, section Design limits). The gain at the trimmed code shows that the common-mode loop keeps each quad side supplied across the samples.
+
+## Couplers
+
+| corner | input pair coupler (fF) | quad coupler (fF) | gate swing over input, pair / quad |
+|---|---|---|---|
+| `tt` | 1555 | 1508 | 0.920 / 0.899 |
+| `ss_hot` | 1471 | 1390 | 0.919 / 0.890 |
+| `ff_cold` | 1612 | 1586 | 0.918 / 0.902 |
+| `fs` | 1536 | 1485 | 0.919 / 0.895 |
+| `sf` | 1573 | 1529 | 0.921 / 0.902 |
+| `ss` cold crossing (-40 C, 1.62 V) | 1531 | 1485 | 0.917 / 0.891 |
+
+The five corners come from the `coupler` bench of the sign-off run. The crossing comes from `make coupler-crossing` on the same design. Each capacitance is read from a copy of the coupler biased at its node's level in the slice, and each swing from the slice itself. The capacitors stay within 12 % of their `tt` value everywhere, so they stay in accumulation as planned.
+
+## Cross-checks
+
+The bandwidth of the current-injection bench (5.57 MHz at `tt`) was compared with a transient. `benches/am_check.sp` drives the slice with a 10 mV tone modulated by 20 % at 0.557 MHz and at 5.57 MHz, and the Fourier component of the output at the modulation frequency is 46.49 mV and 32.96 mV. The ratio is -2.99 dB, against -3 dB expected. Both runs are hand-run ngspice with the sign-off header of `tt` and the schematic netlist of the sign-off run, with `fm` set in the deck.
+
+The gain bench at `tt` gives 21.58 dB with a 50 ps step and 21.55 dB with a 100 ps step, 0.03 dB apart (hand-run ngspice of `benches/gain.sp`, same header and netlist). The 100 ps step is therefore allowed for the extracted slice. The schematic benches keep 50 ps.
+
+The sizing script's estimates are a second calculation of the same figures. `make sizes` on the design of commit b61f47f prints 22.9 dB at `tt`, 19.8 dB at `ss_hot` and 6.75 MHz at `tt`. Its netlist has no diffusion areas, and it reads the gain from a shorter transient, which explains the 1 dB to 2 dB it lies above the benches.
+
+## Run times
+
+One `tt` run of each bench on the schematic, from `signoff sim signoff/detector.toml BENCH --schematic --corner tt --samples 0` on an 8-core machine, with the command's own overhead:
+
+| bench | wall time (s) |
+|---|---|
+| `gain` | 9.6 |
+| `bandwidth` | 2.3 |
+| `settle` | 23.8 |
+| `supply` | 1.9 |
+| `trim` | 5.5 |
+| `curve` | 27.5 |
+| `gaintrim` | 12.1 |
+| `coupler` | 2.0 |
+
+The whole sign-off run took 2 min 37 s on the same machine. The extracted slice will run several times slower per bench, so the bench table of the architecture is timed again once the layout exists.
