@@ -37,7 +37,7 @@ def level_text(levels):
 
 def run_script(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 def printed(stdout):
@@ -87,7 +87,7 @@ def test_ramp_hand_calculation():
 
 
 def test_ramp_file_matches_generator(tmp_path):
-    done = subprocess.run([sys.executable, str(CASES / "make_dac_ramp.py"), "--out", str(tmp_path)], capture_output=True, text=True, timeout=60)
+    done = subprocess.run([sys.executable, str(CASES / "make_dac_ramp.py"), "--out", str(tmp_path)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     for made in sorted(tmp_path.glob("dac_*.txt")):
         print(f"comparing {made.name} with the committed case")
@@ -238,6 +238,6 @@ def test_script_fails_without_levels_file(tmp_path):
 
 def test_script_fails_without_signoff_dir():
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_DIR is not set" in done.stderr

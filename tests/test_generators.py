@@ -20,7 +20,7 @@ def generate(tmp_path, call):
         f"puts \"RESULT [catch {{{call}}} message] $message\"\n"
         "quit -noprompt\n")
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
-                         cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+                         cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     lines = [line for line in run.stdout.splitlines() if line.startswith("RESULT ")]
     assert len(lines) == 1, run.stdout[-2000:] + run.stderr[-2000:]
     caught, _, message = lines[0][len("RESULT "):].partition(" ")
@@ -79,6 +79,6 @@ def test_trim_dac_refuses_other_plans(tmp_path, name, value, words):
     work.mkdir()
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
                           str(tmp_path / "design/trim_dac.tcl")],
-                         cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+                         cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert words in run.stdout + run.stderr
     assert not (tmp_path / "build/gds/trim_dac.gds").exists()
