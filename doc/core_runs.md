@@ -42,7 +42,7 @@ Sample 14 starts at -186 mV, beyond the trim range of about plus or minus 170 mV
 | `sf` | 1573 | 1529 | 0.921 / 0.902 |
 | `ss` cold crossing (-40 C, 1.62 V) | 1531 | 1485 | 0.917 / 0.891 |
 
-The five corners come from the `coupler` bench of the sign-off run. The crossing comes from `make coupler-crossing` on the same design. Each capacitance is read from a copy of the coupler biased at its node's level in the slice, and each swing from the slice itself. The capacitors stay within 12 % of their `tt` value everywhere, so they stay in accumulation as planned. As a hand check, 200 um2 of gate at the kit's oxide capacitance of about 8.3 fF/um2 gives 1.66 pF, and the 1.51 pF to 1.56 pF read at `tt` lie 6 % to 9 % below it, which the depletion at the well surface accounts for.
+The five corners come from the `coupler` bench of the sign-off run. The crossing comes from `make coupler-crossing` on the same design. Each capacitance is read from a copy of the coupler biased at its node's level in the slice, and each swing from the slice itself. The capacitors stay within 12 % of their `tt` value everywhere, so they stay in accumulation as planned. As a hand check, 200 um2 of gate at the kit's oxide capacitance of about 8.3 fF/um2 gives 1.66 pF, and the 1.51 pF to 1.56 pF read at `tt` lie 6 % to 9 % below it. The gap is not analysed further.
 
 ## Cross-checks
 
