@@ -1,15 +1,14 @@
 """Square law and band flatness post script"""
 
 import itertools
-import math
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from post_runner import printed, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -24,17 +23,8 @@ VD_OFF = 1.0e-3
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_post(SCRIPT, folder)
 
-
-def printed(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name.strip()] = float(value)
-    return values
 
 
 def outputs_db(offsets_db):
@@ -250,7 +240,6 @@ def test_script_fails_without_a_file(tmp_path, missing):
 
 
 def test_script_fails_without_signoff_dir():
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    done = run_post(SCRIPT)
     assert done.returncode == 1
     assert "curve_post: SIGNOFF_DIR is not set" in done.stderr

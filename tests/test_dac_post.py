@@ -1,13 +1,14 @@
 """DAC linearity post script"""
 
 import importlib.util
-import os
 import subprocess
 import sys
 from itertools import accumulate
 from pathlib import Path
 
 import pytest
+
+from post_runner import printed, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -36,17 +37,8 @@ def level_text(levels):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_post(SCRIPT, folder)
 
-
-def printed(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name.strip()] = float(value)
-    return values
 
 
 # Hand calculation on the committed ramp
@@ -237,7 +229,6 @@ def test_script_fails_without_levels_file(tmp_path):
 
 
 def test_script_fails_without_signoff_dir():
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    done = run_post(SCRIPT)
     assert done.returncode != 0
     assert "SIGNOFF_DIR is not set" in done.stderr

@@ -1,11 +1,11 @@
 """Conversion gain post script"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from post_runner import printed, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -17,17 +17,8 @@ from benchio import BenchError  # noqa: E402
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_post(SCRIPT, folder)
 
-
-def printed(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name.strip()] = float(value)
-    return values
 
 
 # Hand calculation on the committed tone case
@@ -135,7 +126,6 @@ def test_script_fails_without_values_file(tmp_path):
 
 
 def test_script_fails_without_signoff_dir():
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    done = run_post(SCRIPT)
     assert done.returncode == 1
     assert "gain_post: SIGNOFF_DIR is not set" in done.stderr
