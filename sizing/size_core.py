@@ -7,7 +7,6 @@ import re
 import sys
 import tempfile
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -93,17 +92,8 @@ def _reasoned(data, name, schema):
 def load_budget(path, corners):
     """Core budget; corners are the names of the DAC budget's corners."""
     path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"budget file {path} not found")
-    try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BudgetError(f"budget file {path} is not valid TOML: {error}") from None
-
-    kit = data.get("kit")
-    if kit != size_dac.KIT:
-        raise BudgetError(f"kit {kit!r} in {path} is not supported, this script sizes for {size_dac.KIT!r} only")
+    data = size_dac.read_budget_file(path)
+    kit = data["kit"]
 
     budget = {"kit": kit, "path": path}
     for name, schema in SCHEMA.items():

@@ -99,7 +99,8 @@ def _table(data, name, schema):
     return checked
 
 
-def load_budget(path):
+def read_budget_file(path):
+    """The TOML of a budget file whose kit is KIT, as a dict."""
     path = Path(path)
     if not path.is_file():
         raise BudgetError(f"budget file {path} not found")
@@ -112,6 +113,13 @@ def load_budget(path):
     kit = data.get("kit")
     if kit != KIT:
         raise BudgetError(f"kit {kit!r} in {path} is not supported, this script sizes for {KIT!r} only")
+    return data
+
+
+def load_budget(path):
+    path = Path(path)
+    data = read_budget_file(path)
+    kit = data["kit"]
 
     budget = {"kit": kit, "path": path}
     for name, schema in SCHEMA.items():
