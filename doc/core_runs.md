@@ -31,6 +31,10 @@ Two rows miss on the schematic:
 
 Sample 14 starts at -186 mV, beyond the trim range of about plus or minus 170 mV, so it stops at code 0. The offset sigma exceeds the design review's 52 mV because the ratio of offset to signal stays near 0.6 at any quad current (`doc/ed_core.md`, section Design limits). The gain at the trimmed code shows that the common-mode loop keeps each quad side supplied across the samples.
 
+## Common mode
+
+No bench holds the common-mode rows yet. The operating point of the gain deck at each corner, hand-run with the sign-off header on the design of commit b61f47f, puts the output common mode at 0.688 of `vdd` at `tt`, 0.630 at `ss_hot` and 0.729 at `ff_cold`. The last lies above the architecture's window of 0.61 to 0.72. The loop is proportional, so the level follows the current balance of tail, bleeding and loads, which shifts with the corner. The gain transients show no common-mode ringing beyond the 810 MHz ripple of a few mV at any corner.
+
 ## Couplers
 
 | corner | input pair coupler (fF) | quad coupler (fF) | gate swing over input, pair / quad |
