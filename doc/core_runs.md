@@ -33,7 +33,7 @@ Sample 14 starts at -186 mV, beyond the trim range of about plus or minus 170 mV
 
 ## Common mode
 
-No bench holds the common-mode rows yet. The operating point of the gain deck at each corner, hand-run with the sign-off header on the design of commit b61f47f, puts the output common mode at 0.688 of `vdd` at `tt`, 0.630 at `ss_hot` and 0.729 at `ff_cold`. The last lies above the architecture's window of 0.61 to 0.72. The loop is proportional, so the level follows the current balance of tail, bleeding and loads, which shifts with the corner. The gain transients show no common-mode ringing beyond the 810 MHz ripple of a few mV at any corner.
+No bench holds the common-mode rows yet. The operating point of the gain deck at each corner, hand-run with the sign-off header on the design of commit b61f47f, puts the output common mode at 0.688 of `vdd` at `tt`, 0.630 at `ss_hot` and 0.729 at `ff_cold`. The last lies above the architecture's window of 0.61 to 0.72. The loop is proportional, so the level follows the current balance of tail, bleeding and loads, which shifts with the corner. The same decks' transients (150 ns to 300 ns) show the common mode moving by 3.3 mV, 2.4 mV and 4.9 mV peak to peak at `tt`, `ss_hot` and `ff_cold`, which is the ripple at twice the tone frequency, with no ringing of the loop.
 
 ## Couplers
 
