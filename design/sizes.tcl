@@ -72,3 +72,5 @@ set bias_vref_sw_w 1
 set bias_inv_wn 0.42
 set bias_inv_wp 0.84
 set bias_inv_l 0.15
+set bias_kick_w 6
+set bias_kick_l 6

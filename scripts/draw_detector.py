@@ -126,6 +126,7 @@ BIAS = [
         fet("MR1", "n", "vb1 vb1 tr vss", "bias_m1_rep_w", "core_m1_l"),
         res("RT", "tr vss vss", "bias_rt_l"),
         fet("MPL", "p", "plg plg vdd vdd", "bias_load_rep_w", "core_load_l"),
+        fet("CK", "p", "ibias enb ibias ibias", "bias_kick_w", "bias_kick_l"),
     ]),
     ("CMFB reference and enable inverter", [
         res("RR1", "vdd vref vss", "bias_vref_top_l"),

@@ -116,6 +116,7 @@ ED_BIAS = Cell(
         ("MR1", "nfet_01v8", "bias_m1_rep_w", "core_m1_l", None, "1"),
         ("RT", "res_high_po_0p35", None, "bias_rt_l", None, "1"),
         ("MPL", "pfet_01v8", "bias_load_rep_w", "core_load_l", None, "1"),
+        ("CK", "pfet_01v8", "bias_kick_w", "bias_kick_l", None, "1"),
         ("RR1", "res_high_po_0p35", None, "bias_vref_top_l", None, "1"),
         ("RR2", "res_high_po_0p35", None, "bias_vref_bot_l", None, "1"),
         ("MRS", "nfet_01v8", "bias_vref_sw_w", "core_cmfb_sw_l", None, "1"),

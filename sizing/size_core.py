@@ -36,6 +36,7 @@ SIZE_ORDER = [
     "core_cc_w", "core_cc_l", "core_rb_l", "core_rcm_l", "core_rdeg_l", "bias_pref_m", "bias_rep_sw_w",
     "bias_iref_w", "bias_iref_l", "bias_quad_rep_w", "bias_m1_rep_w", "bias_load_rep_w", "bias_rd_l", "bias_rt_l",
     "bias_vref_top_l", "bias_vref_bot_l", "bias_vref_sw_w", "bias_inv_wn", "bias_inv_wp", "bias_inv_l",
+    "bias_kick_w", "bias_kick_l",
 ]
 DERIVED = {"core_tail_m", "core_bleed_m", "core_ctl_m", "core_rb_l", "bias_rep_sw_w", "bias_quad_rep_w",
            "bias_m1_rep_w", "bias_load_rep_w", "bias_rd_l", "bias_rt_l", "bias_vref_top_l", "bias_vref_bot_l"}
@@ -334,6 +335,7 @@ BIAS_FETS = [
     ("MRQ", "n", "vb2", "vb2", "ar", "vss", "bias_quad_rep_w", "core_quad_l", "core_quad_nf", 1),
     ("MR1", "n", "vb1", "vb1", "tr", "vss", "bias_m1_rep_w", "core_m1_l", 1, 1),
     ("MPL", "p", "plg", "plg", "vdd", "vdd", "bias_load_rep_w", "core_load_l", 1, 1),
+    ("CK", "p", "ibias", "enb", "ibias", "ibias", "bias_kick_w", "bias_kick_l", 1, 1),
     ("MRS", "n", "vrb", "en", "vss", "vss", "bias_vref_sw_w", "core_cmfb_sw_l", 1, 1),
     ("MIN", "n", "enb", "en", "vss", "vss", "bias_inv_wn", "bias_inv_l", 1, 1),
     ("MIP", "p", "enb", "en", "vdd", "vdd", "bias_inv_wp", "bias_inv_l", 1, 1),

@@ -67,7 +67,9 @@ bias_vref_bot_l 220
 bias_vref_sw_w 0.84
 bias_inv_wn 0.42
 bias_inv_wp 0.84
-bias_inv_l 0.15""".splitlines())
+bias_inv_l 0.15
+bias_kick_w 5
+bias_kick_l 7""".splitlines())
 
 SIZES_NOTE = [
     "# Made-up sizes of ed_core and ed_bias for tests/test_schematic_sizes.py: the",

@@ -53,3 +53,5 @@ set bias_vref_sw_w 0.84
 set bias_inv_wn 0.42
 set bias_inv_wp 0.84
 set bias_inv_l 0.15
+set bias_kick_w 5
+set bias_kick_l 7

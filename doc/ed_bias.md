@@ -4,7 +4,9 @@
 
 The gate bias voltages come from a replica of the core's stack. `MR1` is a copy of the input pair at the same current density, standing on `RT`, so that `vb1` puts the core's tail node about 0.25 V above ground. `MRQ` is a copy of a quad device standing on `RD` above the same node, so that `vb2` puts the quad's source nodes about 0.25 V above the tail node. Both voltages track the devices they bias over process and temperature. `MPRS` is an always-on copy of the core's bleed switch, scaled to the current through `pbs`, so that the pMOS sources see the same drop as the core's bleeding.
 
-`vref`, the CMFB reference, is two thirds of `vdd` from the divider `RR1`/`RR2`, which `MRS` cuts while `en` is low. `MIN`/`MIP` make `enb` for the core's switches. Every other branch stays on in sleep, so the sleep current includes the reference, the two pMOS diodes and the replica stack, about 20 uA in all with the DAC's own reference.
+`vref`, the CMFB reference, is two thirds of `vdd` from the divider `RR1`/`RR2`, which `MRS` cuts while `en` is low. `MIN`/`MIP` make `enb` for the core's switches. Every other branch stays on in sleep, so the sleep current includes the two pMOS diodes, the replica stack and the DAC's reference, about 25 uA in all besides the 5 uA of `ibias` (`doc/core_runs.md`).
+
+When `en` rises, the core's 54 tail units leave the triode region and draw their channel charge from `ibias`. With 5 uA in the diode that would lift `ibias` by about 30 mV for 100 ns, every mirror would follow, and the replica stack, which carries the couplers' 3.2 pF on each of `vb1` and `vb2`, would take about 300 ns to recover. `CK` couples the falling `enb` into `ibias` with about the opposite charge, so the kick stays below 10 mV at every corner. Its size was found by simulating the settle testbench at the five corners.
 
 ## Ports
 
@@ -41,6 +43,7 @@ Each device uses the sizes named in its kind column from `design/sizes.tcl`. A t
 | `MR1` input pair replica | nfet_01v8, `bias_m1_rep_w` / `core_m1_l` | `vb1` | `vb1` | `tr` | `vss` | 1 |
 | `RT` tail replica | res_high_po_0p35, `bias_rt_l` | `tr` to `vss` | | | body `vss` | 1 |
 | `MPL` load replica | pfet_01v8, `bias_load_rep_w` / `core_load_l` | `plg` | `plg` | `vdd` | `vdd` | 1 |
+| `CK` enable charge compensation | pfet_01v8, `bias_kick_w` / `bias_kick_l` | `ibias` | `enb` | `ibias` | `ibias` | 1 |
 | `RR1` `vref` divider | res_high_po_0p35, `bias_vref_top_l` | `vdd` to `vref` | | | body `vss` | 1 |
 | `RR2` `vref` divider | res_high_po_0p35, `bias_vref_bot_l` | `vref` to `vrb` | | | body `vss` | 1 |
 | `MRS` divider switch | nfet_01v8, `bias_vref_sw_w` / `core_cmfb_sw_l` | `vrb` | `en` | `vss` | `vss` | 1 |
