@@ -1,6 +1,6 @@
 # Detector core runs on the schematic
 
-These are the runs of the core's third cut (`doc/ed_core.md`, `doc/ed_bias.md`) on the schematic netlist of `wurx_detector`, before any layout. Every figure names its run. Unless a row says otherwise, it comes from `signoff run signoff/detector.toml` on the design of commit b61f47f, called "the sign-off run" below. The schematic netlist carries the kit's estimate of each transistor's diffusion areas (`scripts/junctions.awk`) but no wiring capacitance, so extraction will cost some gain and bandwidth.
+These are the runs of the core's third cut (`doc/ed_core.md`, `doc/ed_bias.md`) on the schematic netlist of `wurx_detector`, before any layout. Every figure names its run. Unless a row says otherwise, it comes from `signoff run signoff/detector.toml` at commit dcf72a1, called "the sign-off run" below. That commit adds the charge compensation `CK` to the design of commit b61f47f, which changes only the response to the enable edge, so the runs made on b61f47f below still hold for it. The schematic netlist carries the kit's estimate of each transistor's diffusion areas (`scripts/junctions.awk`) but no wiring capacitance, so extraction will cost some gain and bandwidth.
 
 ## Rows at the five corners
 
@@ -8,7 +8,7 @@ These are the runs of the core's third cut (`doc/ed_core.md`, `doc/ed_bias.md`) 
 |---|---|---|---|---|---|---|
 | conversion gain at 10 mV (dB) | 21.58 | **17.98** | 24.22 | 21.19 | 21.98 | at least 21 |
 | bandwidth (MHz) | 5.57 | 5.22 | 6.66 | 5.36 | 5.83 | at least 3, and 4.6 for settling |
-| settling after enable (ns) | 121.8 | **no value** | 59.6 | 136.7 | 71.8 | at most 300 |
+| settling after enable (ns) | 104.1 | 107.7 | 116.3 | 105.4 | 104.1 | at most 300 |
 | supply current at 1.8 V (uA) | 319.9 | 320.4 | 316.9 | 320.8 | 319.1 | at most 325 |
 | offset at the best code, no mismatch (mV) | 0.27 | 0.24 | 0.26 | 0.30 | 0.24 | at most 5 |
 | largest trim step (mV) | 5.40 | 4.71 | 5.31 | 5.93 | 4.88 | at most 6.5 |
@@ -17,19 +17,18 @@ These are the runs of the core's third cut (`doc/ed_core.md`, `doc/ed_bias.md`) 
 
 The supply row runs every corner at 1.8 V, as the specification states. Asleep, the slice draws 25.2 uA to 25.6 uA from `vdd` (supply bench, same run), on top of the 5 uA reference.
 
-Two rows miss on the schematic:
-- The gain at `ss_hot` is 3.6 dB below `tt`. The quad's slope `1 / (n UT)` is 19 % lower at 85 C, and the pole at the quad's source nodes (about 190 fF against the quad's transconductance) falls with it, so both the magnitude and the phase of the RF current that reaches the quad drop.
-- At `ss_hot` the settle bench's final-value check fails. The mean over 500 ns to 600 ns lies 2.07 % below the gain bench's `Vd_on` (limit 2 %). A longer run of the same deck (hand-run ngspice with the sign-off header, 1.5 us) shows why: the enable edge kicks the `ibias` gate line by 33 mV through the channel charge of the 54 tail units, the pMOS mirrors follow, and the replica stack in `ed_bias` then pulls `vb1` and `vb2`, which carry 3.2 pF of coupler each, back in about 300 ns. A buffered gate line or a stiffer replica stack would cure it, and neither fits the remaining 4 uA of supply budget as drawn.
+One row misses on the schematic. The gain at `ss_hot` is 3.6 dB below `tt`. The quad's slope `1 / (n UT)` is 19 % lower at 85 C, and the pole at the quad's source nodes (about 190 fF against the quad's transconductance) falls with it, so both the magnitude and the phase of the RF current that reaches the quad drop.
+The settling row missed at `ss_hot` before `CK` was added. On commit b61f47f the settle bench's final-value check failed there, with the mean over 500 ns to 600 ns 2.07 % below the gain bench's `Vd_on` (limit 2 %). A 1.5 us run of the same deck (hand-run ngspice with the sign-off header) showed why: the enable edge kicked the `ibias` gate line by 33 mV through the channel charge of the 54 tail units, the pMOS mirrors followed, and the replica stack in `ed_bias`, which carries 3.2 pF of coupler on each of `vb1` and `vb2`, pulled them back in about 300 ns. With `CK` the same run at `ss_hot` shows a kick of 12 mV and `vb2` within 8 mV of its final value by 500 ns, against 33 mV and 32 mV before, and the sign-off run's check passes with 0.11 % to 0.22 % at every corner.
 
 ## Mismatch at `tt`, 40 samples
 
 | figure | result | limit |
 |---|---|---|
-| output offset before trim, at code 32 | sigma 69.4 mV, largest 186 mV | design budget 52 mV sigma |
-| offset at the best code | 39 samples within 2.72 mV, sample 14 at 14.25 mV | at most 5 mV |
-| gain at the trimmed code (`gaintrim` bench) | 21.23 dB to 21.76 dB | at least 21 dB |
+| output offset before trim, at code 32 | sigma 70.6 mV, largest 166 mV | design budget 52 mV sigma |
+| offset at the best code | every sample within 2.62 mV | at most 5 mV |
+| gain at the trimmed code (`gaintrim` bench) | 21.14 dB to 21.78 dB | at least 21 dB |
 
-Sample 14 starts at -186 mV, beyond the trim range of about plus or minus 170 mV, so it stops at code 0. The offset sigma exceeds the design review's 52 mV because the ratio of offset to signal stays near 0.6 at any quad current (`doc/ed_core.md`, section Design limits). The gain at the trimmed code shows that the common-mode loop keeps each quad side supplied across the samples.
+The trim range is about plus or minus 170 mV at `tt`, so an untrimmed offset of 71 mV sigma leaves a few percent of parts beyond it. The sample draw follows the order of the devices in the netlist, so adding `CK` drew a new set of 40. The set of the run on commit b61f47f had a sigma of 69.4 mV, and its sample 14 started at -186 mV, stopped at code 0 and read 14.25 mV. The offset sigma exceeds the design review's 52 mV because the ratio of offset to signal stays near 0.6 at any quad current (`doc/ed_core.md`, section Design limits). The gain at the trimmed code shows that the common-mode loop keeps each quad side supplied across the samples.
 
 ## Common mode
 
@@ -71,4 +70,4 @@ One `tt` run of each bench on the schematic, from `signoff sim signoff/detector.
 | `gaintrim` | 12.1 |
 | `coupler` | 2.0 |
 
-The whole sign-off run took 2 min 37 s on the same machine. The extracted slice will run several times slower per bench, so the bench table of the architecture is timed again once the layout exists.
+The whole sign-off run took 2 min 52 s on the same machine. The extracted slice will run several times slower per bench, so the bench table of the architecture is timed again once the layout exists.
