@@ -89,9 +89,10 @@ Findings R1 to R10
        a step of at most 6.5 mV.
      - The offset Monte Carlo on the schematic before layout, then the
        ``trim`` bench at 40 samples in CI and 500 in ``make mc`` (issue 3).
-     - open: 69 mV sigma over 40 samples at ``tt``; 39 samples trim within
-       2.7 mV and sample 14 lies beyond the trim range (Detector core runs,
-       section Mismatch). ``make mc`` is not built yet
+     - open: 71 mV sigma over 40 samples at ``tt``, above the budget; all
+       40 trim within 2.6 mV, but an earlier draw had one sample beyond the
+       trim range (Detector core runs, section Mismatch). ``make mc`` is not
+       built yet
    * - R6
      - An 80 ns share for the output pole needs 4.6 MHz, not 3 MHz. At 3 MHz
        the settling budget sums to 322 ns, and couplers of 0.5 pF to 1 pF on
@@ -101,9 +102,9 @@ Findings R1 to R10
        resistor stays at or below about 35 ns over its node capacitance, or
        the node stays charged in sleep and the sleep current is stated.
      - The ``settle`` bench at all corners (issue 3).
-     - open: 60 ns to 137 ns at four corners on the schematic; at ``ss_hot``
-       the final-value check fails by 0.07 %, because the replica bias
-       stack recovers slowly after the enable edge (Detector core runs)
+     - met on the schematic: 104 ns to 116 ns at every corner, after a
+       charge compensation of the ``ibias`` line at enable (Detector core
+       runs, and the Detector bias note)
    * - R7
      - The DAC unit gate node (about 1.6 pF) recharged from 5 uA reaches 95 %
        only about 320 ns after ``en``. A sample at three to four sigma of
@@ -199,8 +200,9 @@ simulated for them.
        300 ns.
      - Built in issue 3. The ``settle`` bench repeats the gain run for its
        final value and fails when the 500 ns to 600 ns mean differs from it
-       by more than 2 %. It fails at ``ss_hot`` by 0.07 %, which is listed
-       under the settling row.
+       by more than 2 %. It caught a replica bias stack that recovered in
+       300 ns after the enable edge at ``ss_hot``, which the charge
+       compensation ``CK`` mended.
    * - 4\. Common-mode loop
      - No bench checks the stability of the common-mode loop or the output
        common-mode level. The 230 kOhm sense source with about 30 fF gives a
