@@ -930,10 +930,12 @@ def budget_rows(budget, dac_budget, dac, corners, runs, figures, tones, sigma_qu
     sigma = offset_sigma(values["ro"], values["gm_q"], sigma_quad, abs(values["gm_load"]), sigma_load)
     rows.append(row(f"output offset sigma at {nominal}", sigma * 1e3, limits["offset_mv"], "mV", 1))
 
+    # Scale the DAC unit by what MPD really feeds its reference, as the slice runs
     step_limit = dac_budget["trim"]["step_out_mv"]
     iu = dac_budget["unit"]["iu_ua"]
     for name in corners:
-        step = size_dac.output_step_mv(figures[name]["gtrim"], iu, dac["loads"][name]["rdac"])
+        iu_fed = iu * runs[name]["iref"] * 1e6 / dac["sizes"]["dac_iref_ua"]
+        step = size_dac.output_step_mv(figures[name]["gtrim"], iu_fed, dac["loads"][name]["rdac"])
         rows.append(row(f"output step at {name}", step, step_limit, "mV", 3))
 
     dac_units_ua = size_dac.dac_current_ua(iu, 0)
