@@ -53,7 +53,7 @@ The bandwidth of the current-injection bench (5.57 MHz at `tt`) was compared wit
 
 The gain bench at `tt` gives 21.58 dB with a 50 ps step and 21.55 dB with a 100 ps step, 0.03 dB apart (hand-run ngspice of `benches/gain.sp`, same header and netlist). The 100 ps step is therefore allowed for the extracted slice. The schematic benches keep 50 ps.
 
-The sizing script's estimates are a second calculation of the same figures. `make sizes` on the design of commit b61f47f prints 22.9 dB at `tt`, 19.8 dB at `ss_hot` and 6.75 MHz at `tt`. Its netlist has no diffusion areas, and it reads the gain from a shorter transient, which explains the 1 dB to 2 dB it lies above the benches. Its output step, the core's trim gain times the DAC's well step at the unit current that `MPD` feeds, comes to 5.36, 4.70, 5.24, 5.91 and 4.83 mV at `tt`, `ss_hot`, `ff_cold`, `fs` and `sf` (`make sizes` at commit dcf72a1 with the step rule of the following commit), within 2 % of the trim bench's largest step at every corner.
+The sizing script's estimates are a second calculation of the same figures. `make sizes` on the design of commit b61f47f prints 22.9 dB at `tt`, 19.8 dB at `ss_hot` and 6.75 MHz at `tt`. Its netlist has no diffusion areas, and it reads the gain from a shorter transient, which explains the 1 dB to 2 dB it lies above the benches. Its output step, the core's trim gain times the DAC's well step at the unit current that `MPD` feeds, comes to 5.36, 4.70, 5.24, 5.91 and 4.83 mV at `tt`, `ss_hot`, `ff_cold`, `fs` and `sf` (`make sizes` at commit f6d32e1), within 2 % of the trim bench's largest step at every corner.
 
 ## Run times
 
