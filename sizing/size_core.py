@@ -287,87 +287,42 @@ def changes(old, new):
 # Netlist
 
 # name, kind, drain, gate, source, bulk, W, L, nf, m
-CORE_FETS = [
-    ("CP1", "p", "g1p", "rf_p", "g1p", "g1p", "core_cc_w", "core_cc_l", 1, 1),
-    ("CN1", "p", "g1n", "rf_n", "g1n", "g1n", "core_cc_w", "core_cc_l", 1, 1),
-    ("CPQ", "p", "gqp", "rf_p", "gqp", "gqp", "core_cc_w", "core_cc_l", 1, 1),
-    ("CNQ", "p", "gqn", "rf_n", "gqn", "gqn", "core_cc_w", "core_cc_l", 1, 1),
-    ("M1", "n", "na", "g1p", "tail", "vss", "core_m1_w", "core_m1_l", "core_m1_nf", 1),
-    ("M2", "n", "nb", "g1n", "tail", "vss", "core_m1_w", "core_m1_l", "core_m1_nf", 1),
-    ("MTS", "n", "tail", "en", "ts", "vss", "core_tail_sw_w", "core_tail_sw_l", "core_tail_sw_nf", 1),
-    ("MT", "n", "ts", "nbias", "vss", "vss", "core_unit_n_w", "core_unit_n_l", 1, "core_tail_m"),
-    ("M3", "n", "na", "gqp", "out_n", "vss", "core_quad_w", "core_quad_l", "core_quad_nf", 1),
-    ("M4", "n", "na", "gqn", "out_p", "vss", "core_quad_w", "core_quad_l", "core_quad_nf", 1),
-    ("M5", "n", "nb", "gqn", "out_n", "vss", "core_quad_w", "core_quad_l", "core_quad_nf", 1),
-    ("M6", "n", "nb", "gqp", "out_p", "vss", "core_quad_w", "core_quad_l", "core_quad_nf", 1),
-    ("MBS", "p", "bls", "enb", "vdd", "vdd", "core_bleed_sw_w", "core_bleed_sw_l", "core_bleed_sw_nf", 1),
-    ("MBA", "p", "na", "pbias", "bls", "vdd", "core_unit_p_w", "core_unit_p_l", 1, "core_bleed_m"),
-    ("MBB", "p", "nb", "pbias", "bls", "vdd", "core_unit_p_w", "core_unit_p_l", 1, "core_bleed_m"),
-    ("MCA", "p", "na", "vbc", "bls", "vdd", "core_ctl_w", "core_ctl_l", 1, "core_ctl_m"),
-    ("MCB", "p", "nb", "vbc", "bls", "vdd", "core_ctl_w", "core_ctl_l", 1, "core_ctl_m"),
-    ("MD", "p", "vbc", "vbc", "bls", "vdd", "core_ctl_w", "core_ctl_l", 1, "core_ctl_ref_m"),
-    ("M7", "p", "out_n", "plg", "vdd", "bulk_n", "core_load_w", "core_load_l", "core_load_nf", 1),
-    ("M8", "p", "out_p", "plg", "vdd", "bulk_p", "core_load_w", "core_load_l", "core_load_nf", 1),
-    ("MA", "n", "vdd", "cm", "csa", "vss", "core_cmfb_w", "core_cmfb_l", 1, 1),
-    ("MB", "n", "vbc", "vref", "csb", "vss", "core_cmfb_w", "core_cmfb_l", 1, 1),
-    ("MCSA", "n", "csa", "en", "ta", "vss", "core_cmfb_sw_w", "core_cmfb_sw_l", 1, 1),
-    ("MCSB", "n", "csb", "en", "tb", "vss", "core_cmfb_sw_w", "core_cmfb_sw_l", 1, 1),
-    ("MTA", "n", "ta", "nbias", "vss", "vss", "core_unit_n_w", "core_unit_n_l", 1, "core_cmfb_tail_m"),
-    ("MTB", "n", "tb", "nbias", "vss", "vss", "core_unit_n_w", "core_unit_n_l", 1, "core_cmfb_tail_m"),
-    ("MSN", "n", "out_p", "enb", "out_n", "vss", "core_short_w", "core_short_l", 1, 1),
-    ("MSP", "p", "out_p", "en", "out_n", "vdd", "core_short_w", "core_short_l", 1, 1),
-]
-CORE_RESISTORS = [
-    ("RB1P", "vb1", "g1p", "core_rb_l"), ("RB1N", "vb1", "g1n", "core_rb_l"),
-    ("RBQP", "vb2", "gqp", "core_rb_l"), ("RBQN", "vb2", "gqn", "core_rb_l"),
-    ("RCMP", "out_p", "cm", "core_rcm_l"), ("RCMN", "out_n", "cm", "core_rcm_l"),
-    ("RDEG", "csa", "csb", "core_rdeg_l"),
-]
-BIAS_FETS = [
-    ("MR", "n", "ibias", "ibias", "vss", "vss", "core_unit_n_w", "core_unit_n_l", 1, 1),
-    ("MN1", "n", "pbias", "ibias", "vss", "vss", "core_unit_n_w", "core_unit_n_l", 1, "bias_pref_m"),
-    ("MN2", "n", "plg", "ibias", "vss", "vss", "core_unit_n_w", "core_unit_n_l", 1, 1),
-    ("MPRS", "p", "pbs", "vss", "vdd", "vdd", "bias_rep_sw_w", "core_bleed_sw_l", 1, 1),
-    ("MPR", "p", "pbias", "pbias", "pbs", "vdd", "core_unit_p_w", "core_unit_p_l", 1, "bias_pref_m"),
-    ("MP1", "p", "vb1", "pbias", "pbs", "vdd", "core_unit_p_w", "core_unit_p_l", 1, 1),
-    ("MP2", "p", "vb2", "pbias", "pbs", "vdd", "core_unit_p_w", "core_unit_p_l", 1, 1),
-    ("MPD", "p", "iref_dac", "pbias", "pbs", "vdd", "bias_iref_w", "bias_iref_l", 1, 1),
-    ("MRQ", "n", "vb2", "vb2", "ar", "vss", "bias_quad_rep_w", "core_quad_l", "core_quad_nf", 1),
-    ("MR1", "n", "vb1", "vb1", "tr", "vss", "bias_m1_rep_w", "core_m1_l", 1, 1),
-    ("MPL", "p", "plg", "plg", "vdd", "vdd", "bias_load_rep_w", "core_load_l", 1, 1),
-    ("CK", "p", "ibias", "enb", "ibias", "ibias", "bias_kick_w", "bias_kick_l", 1, 1),
-    ("MRS", "n", "vrb", "en", "vss", "vss", "bias_vref_sw_w", "core_cmfb_sw_l", 1, 1),
-    ("MIN", "n", "enb", "en", "vss", "vss", "bias_inv_wn", "bias_inv_l", 1, 1),
-    ("MIP", "p", "enb", "en", "vdd", "vdd", "bias_inv_wp", "bias_inv_l", 1, 1),
-]
-BIAS_RESISTORS = [
-    ("RD", "ar", "tr", "bias_rd_l"), ("RT", "tr", "vss", "bias_rt_l"),
-    ("RR1", "vdd", "vref", "bias_vref_top_l"), ("RR2", "vref", "vrb", "bias_vref_bot_l"),
-]
-CORE_PORTS = "vdd vss rf_p rf_n en enb nbias pbias plg vb1 vb2 vref out_p out_n bulk_p bulk_n cm"
-BIAS_PORTS = "vdd vss ibias en enb pbias plg vb1 vb2 vref iref_dac"
+# The device lists are the drawing script's, so the schematics and this netlist cannot part
+sys.path.insert(0, str(HERE.parent / "scripts"))
+import draw_detector  # noqa: E402
+
+
+def devices(cell):
+    return [device for _, group in cell for device in group]
+
+
+CORE_PORTS = " ".join(name for name, _ in draw_detector.CORE_PORTS)
+BIAS_PORTS = " ".join(name for name, _ in draw_detector.BIAS_PORTS)
 
 
 def _size(sizes, entry):
     return sizes[entry] if isinstance(entry, str) else entry
 
 
-def subcircuit(name, ports, fets, resistors, sizes):
+def subcircuit(name, ports, cell, sizes):
     lines = [f".subckt {name} {ports}"]
-    for device, kind, drain, gate, source, bulk, width, length, fingers, count in fets:
-        model = NFET if kind == "n" else PFET
-        m = tcl_value(_size(sizes, count))
-        lines.append(f"X{device} {drain} {gate} {source} {bulk} {model} L={tcl_value(_size(sizes, length))} "
-                     f"W={tcl_value(_size(sizes, width))} nf={tcl_value(_size(sizes, fingers))} mult={m} m={m}")
-    for device, top, bottom, length in resistors:
-        lines.append(f"X{device} {top} {bottom} vss {RES} L={tcl_value(sizes[length])} mult=1 m=1")
+    for device in devices(cell):
+        nets = " ".join(device.nets)
+        if device.kind == "res":
+            lines.append(f"X{device.name} {nets} {RES} L={tcl_value(sizes[device.l])} mult=1 m=1")
+            continue
+        model = NFET if device.kind == "n" else PFET
+        m = tcl_value(_size(sizes, device.m or 1))
+        lines.append(f"X{device.name} {nets} {model} L={tcl_value(_size(sizes, device.l))} "
+                     f"W={tcl_value(_size(sizes, device.w))} nf={tcl_value(_size(sizes, device.nf or 1))} "
+                     f"mult={m} m={m}")
     lines.append(".ends")
     return lines
 
 
 def slice_netlist(sizes):
-    return [*subcircuit("ed_core", CORE_PORTS, CORE_FETS, CORE_RESISTORS, sizes),
-            *subcircuit("ed_bias", BIAS_PORTS, BIAS_FETS, BIAS_RESISTORS, sizes)]
+    return [*subcircuit("ed_core", CORE_PORTS, draw_detector.CORE, sizes),
+            *subcircuit("ed_bias", BIAS_PORTS, draw_detector.BIAS, sizes)]
 
 
 # Characterisation

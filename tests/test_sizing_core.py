@@ -41,10 +41,9 @@ def test_budget_loads():
 
 
 def test_netlist_uses_exactly_the_core_sizes():
-    used = {item for fets in (size_core.CORE_FETS, size_core.BIAS_FETS)
-            for entry in fets for item in entry[6:] if isinstance(item, str)}
-    used |= {entry[3] for resistors in (size_core.CORE_RESISTORS, size_core.BIAS_RESISTORS)
-             for entry in resistors}
+    used = {item for cell in (size_core.draw_detector.CORE, size_core.draw_detector.BIAS)
+            for device in size_core.devices(cell) for item in (device.w, device.l, device.nf, device.m)
+            if isinstance(item, str)}
     assert used == set(size_core.SIZE_ORDER)
 
 
