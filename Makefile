@@ -50,9 +50,9 @@ signoff: views
 
 # Time each step, so that a growing one is seen before it breaks the CI budget
 test:
-	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; echo "== unit tests took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) views; echo "== build took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) signoff; echo "== signoff run took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit 1; echo "== unit tests took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) views || exit 1; echo "== build took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) signoff || exit 1; echo "== signoff run took $$(( $$(date +%s) - start )) s"
 
 sizes:
 	$(PYTHON) sizing/size_core.py --write design/sizes.tcl
