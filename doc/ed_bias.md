@@ -1,12 +1,12 @@
 # Detector bias
 
-`ed_bias` turns the 5 uA reference into the gate lines and gate bias voltages of the core and the reference current of the DAC. The reference enters the diode `MR`, whose gate line `ibias` is also the gate line of every nMOS source in the core (tail, CMFB tails). `MN1` and `MN2` copy the reference into two pMOS diodes. `MPR` (two units at 10 uA) sets `pbias`, the gate line of the bleeding sources, of the replica stack's sources and of `MPD`, which feeds about 0.8 uA into the DAC's `iref`. `MPL` sets `plg`, the gate of the core's loads, so that each load carries `core_load_w / bias_load_rep_w` times 5 uA.
+`ed_bias` turns the 5 uA reference into the gate lines and gate bias voltages of the core and the reference current of the DAC. The reference enters the diode `MR`, whose gate line `ibias` is also the gate line of every nMOS source in the core (tail, CMFB tails). `MN1` and `MN2` copy the reference into two pMOS diodes. `MPR` (two units at 10 uA) sets `pbias`, the gate line of the bleeding sources, of the replica stack's sources and of `MPD`, which feeds 0.81 uA into the DAC's `iref` at `tt` (`make sizes` at commit f6d32e1). `MPL` sets `plg`, the gate of the core's loads, so that each load carries `core_load_w / bias_load_rep_w` times 5 uA.
 
 The gate bias voltages come from a replica of the core's stack. `MR1` is a copy of the input pair at the same current density, standing on `RT`, so that `vb1` puts the core's tail node about 0.25 V above ground. `MRQ` is a copy of a quad device standing on `RD` above the same node, so that `vb2` puts the quad's source nodes about 0.25 V above the tail node. Both voltages track the devices they bias over process and temperature. `MPRS` is an always-on copy of the core's bleed switch, scaled to the current through `pbs`, so that the pMOS sources see the same drop as the core's bleeding.
 
 `vref`, the CMFB reference, is two thirds of `vdd` from the divider `RR1`/`RR2`, which `MRS` cuts while `en` is low. `MIN`/`MIP` make `enb` for the core's switches. Every other branch stays on in sleep, so the sleep current includes the two pMOS diodes, the replica stack and the DAC's reference, about 25 uA in all besides the 5 uA of `ibias` (`doc/core_runs.md`).
 
-When `en` rises, the core's 54 tail units leave the triode region and draw their channel charge from `ibias`. With 5 uA in the diode that would lift `ibias` by about 30 mV for 100 ns, every mirror would follow, and the replica stack, which carries the couplers' 3.2 pF on each of `vb1` and `vb2`, would take about 300 ns to recover. `CK` couples the falling `enb` into `ibias` with about the opposite charge, which brings the kick at `ss_hot` down to 12 mV. Its size was chosen from three sizes by simulating the settle testbench, 6 um by 6 um and 8 um by 6 um at every corner and 7 um by 6 um at three.
+When `en` rises, the core's 54 tail units leave the triode region and draw their channel charge from `ibias`. With 5 uA in the diode that lifted `ibias` by 33 mV for about 100 ns at `ss_hot` (the hand run named in `doc/core_runs.md`), every mirror followed, and the replica stack, which carries the couplers' 3.2 pF on each of `vb1` and `vb2`, took about 300 ns to recover. `CK` couples the falling `enb` into `ibias` with about the opposite charge, which brings the kick at `ss_hot` down to 12 mV. Its size was chosen from three sizes by simulating the settle testbench, 6 um by 6 um and 8 um by 6 um at every corner and 7 um by 6 um at three.
 
 ## Ports
 

@@ -4,9 +4,9 @@
 
 The RF inputs sit at `vdd` in DC, so every gate is driven through a pfet_01v8 accumulation capacitor (`CP1`, `CN1`, `CPQ`, `CNQ`) and biased through a `res_high_po` resistor from `vb1` (input pair) or `vb2` (quad). The gate of each capacitor is on the RF input, 0.4 V to 0.8 V above its well, so the capacitor stays in accumulation at every corner.
 
-Most of the tail current is bled into the quad's source nodes `na` and `nb` by pMOS sources, so that the quad and the loads carry only about 15 uA per side. Part of the bleeding is fixed (`MBA`, `MBB`) and part is set by the common-mode loop (`MCA`, `MCB`). The loads `M7` and `M8` are fixed pMOS current sources whose gate `plg` comes from a replica in `ed_bias`. The common-mode loop therefore trims the bleeding until the quad carries exactly the load current on each output, which holds the quad current against mismatch of the tail, the pair and the bleeding. Note that this departs from the architecture's plan, in which the loop drove the load gates. With the loads driven, the quad current would be the unregulated difference of the tail and the bleeding.
+Most of the tail current is bled into the quad's source nodes `na` and `nb` by pMOS sources, so that the quad and the loads carry only about 15 uA per side (15.1 uA per load at `tt` in `make sizes` at commit f6d32e1). Part of the bleeding is fixed (`MBA`, `MBB`) and part is set by the common-mode loop (`MCA`, `MCB`). The loads `M7` and `M8` are fixed pMOS current sources whose gate `plg` comes from a replica in `ed_bias`. The common-mode loop therefore trims the bleeding until the quad carries exactly the load current on each output, which holds the quad current against mismatch of the tail, the pair and the bleeding. Note that this departs from the architecture's plan, in which the loop drove the load gates. With the loads driven, the quad current would be the unregulated difference of the tail and the bleeding.
 
-Each load sits in its own n-well, `bulk_n` for `M7` and `bulk_p` for `M8`, which the DAC drives. Raising `bulk_p` against `bulk_n` weakens `M8`, so a rising trim code lowers `out_p - out_n`. The trim gain `gmb Ro` from the well difference to the output is about 7.
+Each load sits in its own n-well, `bulk_n` for `M7` and `bulk_p` for `M8`, which the DAC drives. Raising `bulk_p` against `bulk_n` weakens `M8`, so a rising trim code lowers `out_p - out_n`. The trim gain `gmb Ro` from the well difference to the output is 7.45 at `tt` (`make sizes` at commit f6d32e1).
 
 `RCMP` and `RCMN` set the output resistance and sense the common mode at `cm`. The common-mode loop compares `cm` with `vref` in the pair `MA`/`MB`, whose split 10 uA tails are joined by the degeneration resistor `RDEG`. `MB` feeds the diode `MD`, which the control sources mirror. The loop's transconductance is about `2 k / RDEG`, with `k` the ratio of `MCA` to `MD`. It is proportional and has no integrator, so the common mode moves with the current balance by about 10 mV per uA of imbalance.
 
@@ -77,6 +77,6 @@ Note that the quad devices `M3` to `M6` have their drain pin on `na` or `nb` and
 
 ## Design limits
 
-The pole at the quad's source nodes sets most of the design. The RF current of `M1` reaches the quad only through the admittance at `na`, in which the quad's own transconductance (`2 Iq / (n UT)`) competes with about 190 fF of drain, source and junction capacitance. More quad current raises that pole but raises the output offset in proportion, and a larger quad lowers its mismatch but adds capacitance. The ratio of the offset sigma to the signal therefore stays near 0.6 to 0.7 for any quad current, so the gain that the trim range can cover is limited. This cut takes about 15 uA per side and a 270 uA tail, which leaves the supply within 5 uA of its limit.
+The pole at the quad's source nodes sets most of the design. The RF current of `M1` reaches the quad only through the admittance at `na`, in which the quad's own transconductance (`2 Iq / (n UT)`) competes with the drain, source and junction capacitance of that node. The sizing script puts this pole at 476 MHz at `ss_hot` (`make sizes` at commit f6d32e1), not far above the 405 MHz carrier. More quad current raises that pole but raises the output offset in proportion, and a larger quad lowers its mismatch but adds capacitance. The ratio of the offset sigma to the signal therefore stays near 0.6 to 0.7 for any quad current, so the gain that the trim range can cover is limited. This cut takes about 15 uA per side and a 270 uA tail, which leaves the supply within 5 uA of its limit (320.8 uA at `fs` in the sign-off run named in `doc/core_runs.md`).
 
-The quad's slope `1 / (n UT)` and its source pole both fall with temperature, so the gain at `ss_hot` lies about 3.6 dB below `tt`. `doc/core_runs.md` gives the figures of every corner and names the runs.
+The quad's slope `1 / (n UT)` and its source pole both fall with temperature, so the gain at `ss_hot` lies 3.6 dB below `tt` in the sign-off run of `doc/core_runs.md`. `doc/core_runs.md` gives the figures of every corner and names the runs.
