@@ -4,7 +4,7 @@
 
 The RF inputs sit at `vdd` in DC, so every gate is driven through a pfet_01v8 accumulation capacitor (`CP1`, `CN1`, `CPQ`, `CNQ`) and biased through a `res_high_po` resistor from `vb1` (input pair) or `vb2` (quad). The gate of each capacitor is on the RF input, 0.4 V to 0.8 V above its well, so the capacitor stays in accumulation at every corner.
 
-Most of the tail current is bled into the quad's source nodes `na` and `nb` by pMOS sources, so that the quad and the loads carry only about 15 uA per side (15.1 uA per load at `tt` in `make sizes` at commit f6d32e1). Part of the bleeding is fixed (`MBA`, `MBB`) and part is set by the common-mode loop (`MCA`, `MCB`). The loads `M7` and `M8` are fixed pMOS current sources whose gate `plg` comes from a replica in `ed_bias`. The common-mode loop therefore trims the bleeding until the quad carries exactly the load current on each output, which holds the quad current against mismatch of the tail, the pair and the bleeding. Note that this departs from the architecture's plan, in which the loop drove the load gates. With the loads driven, the quad current would be the unregulated difference of the tail and the bleeding.
+Most of the tail current is bled into the quad's source nodes `na` and `nb` by pMOS sources, so that the quad and the loads carry only about 15 uA per side (15.14 uA per load at `tt` in `make sizes` at commit f6d32e1). Part of the bleeding is fixed (`MBA`, `MBB`) and part is set by the common-mode loop (`MCA`, `MCB`). The loads `M7` and `M8` are fixed pMOS current sources whose gate `plg` comes from a replica in `ed_bias`. The common-mode loop therefore trims the bleeding until the quad carries exactly the load current on each output, which holds the quad current against mismatch of the tail, the pair and the bleeding. Note that this departs from the architecture's plan, in which the loop drove the load gates. With the loads driven, the quad current would be the unregulated difference of the tail and the bleeding.
 
 Each load sits in its own n-well, `bulk_n` for `M7` and `bulk_p` for `M8`, which the DAC drives. Raising `bulk_p` against `bulk_n` weakens `M8`, so a rising trim code lowers `out_p - out_n`. The trim gain `gmb Ro` from the well difference to the output is 7.45 at `tt` (`make sizes` at commit f6d32e1).
 
