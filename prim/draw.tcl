@@ -2,6 +2,7 @@
 namespace eval eu {
     variable grid 200
     variable spice_lines {}
+    variable spice_dir .
 }
 
 # Give a length in microns, snapped to the 5 nm grid

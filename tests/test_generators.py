@@ -9,15 +9,23 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
+# Net sets that the pair generators draw without complaint
+CC_NETS = "{sa s sb s da a db b ga ga gb gb bulk vss}"
+ISO_NETS = "{sa vdd da x ga g bulka wa sb vdd db y gb g bulkb wb}"
+
+# A strip must be drawn into a loaded cell
+STRIP = "load t -silent; eu::strip"
+
 
 def generate(tmp_path, call):
     """Run one generator call in Magic and return (caught, message)."""
+    # Source draw.tcl ahead of the other generators
+    sources = [ROOT / "prim/draw.tcl"]
+    sources += sorted(path for path in (ROOT / "prim").glob("*.tcl") if path.name != "draw.tcl")
     script = tmp_path / "call.tcl"
     script.write_text(
-        f"source {ROOT / 'prim/draw.tcl'}\n"
-        f"source {ROOT / 'prim/unitarray.tcl'}\n"
-        f"source {ROOT / 'prim/resarray.tcl'}\n"
-        f"puts \"RESULT [catch {{{call}}} message] $message\"\n"
+        "".join(f"source {path}\n" for path in sources)
+        + f"puts \"RESULT [catch {{{call}}} message] $message\"\n"
         "quit -noprompt\n")
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
                          cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -38,6 +46,87 @@ def generate(tmp_path, call):
     ("eu::unitarray a 2 {{t0 1.0 t1 0.5}} {t0 t1 g} g", "unequal width"),
     ("eu::resarray b 0.49 2 vdd p n", "segment length 0.49 um"),
     ("eu::resarray b 3 3 vdd p n", "not 3"),
+
+    # strip
+    (f"{STRIP} xfet d 0.42 0.15 0 0 {{{{g a b}}}}", "device kind xfet is neither nfet nor pfet"),
+    (f"{STRIP} nfet d 0.41 0.15 0 0 {{{{g a b}}}}", "finger width 0.41 um is below the kit's 0.42 um"),
+    (f"{STRIP} nfet d 100.01 0.15 0 0 {{{{g a b}}}}", "finger width 100.01 um is above 100 um"),
+    (f"{STRIP} nfet d 0.42 0.14 0 0 {{{{g a b}}}}", "gate length 0.14 um is below the kit's 0.15 um"),
+    (f"{STRIP} nfet d 0.42 100.01 0 0 {{{{g a b}}}}", "gate length 100.01 um is above 100 um"),
+    (f"{STRIP} nfet d 0.42 0.15 0 0 {{{{g a}}}}", "finger 'g a' needs a gate, a left and a right net"),
+    (f"{STRIP} nfet d 5um 0.15 0 0 {{{{g a b}}}}", "strip: finger width '5um' is no number"),
+    (f"{STRIP} nfet d 0.42 abc 0 0 {{{{g a b}}}}", "strip: gate length 'abc' is no number"),
+    (f"{STRIP} nfet d NaN 0.15 0 0 {{{{g a b}}}}", "strip: finger width 'NaN' is no number"),
+    (f"{STRIP} nfet d 0x1 0.15 0 0 {{{{g a b}}}}", "strip: finger width '0x1' is no number"),
+    (f"{STRIP} nfet d 0.42 0.15 0 0 {{}}", "strip: no finger is given"),
+
+    # ccpair
+    (f"eu::ccpair c nfet 1 0.24 ABBA {CC_NETS}", "gate length 0.24 um is below 0.25 um"),
+    (f"eu::ccpair c nfet 1 100.01 ABBA {CC_NETS}", "gate length 100.01 um is above 100 um"),
+    (f"eu::ccpair c nfet 0.41 0.5 ABBA {CC_NETS}", "finger width 0.41 um is below the kit's 0.42 um"),
+    (f"eu::ccpair c nfet 100.01 0.5 ABBA {CC_NETS}", "finger width 100.01 um is above 100 um"),
+    (f"eu::ccpair c xfet 1 0.5 ABBA {CC_NETS}", "device kind xfet is neither nfet nor pfet"),
+    (f"eu::ccpair c nfet 1 0.5 ABCA {CC_NETS}", "pattern 'ABCA' holds letters other than A and B"),
+    (f"eu::ccpair c nfet 1 0.5 {{}} {CC_NETS}", "pattern '' holds letters other than A and B"),
+    (f"eu::ccpair c nfet 1 0.5 AAB {CC_NETS}", "pattern 'AAB' holds 2 units of A and 1 of B"),
+    (f"eu::ccpair c nfet 1 0.5 AB {CC_NETS}", "pattern 'AB' is not common-centroid"),
+    ("eu::ccpair c nfet 1 0.5 ABBA {sa s sb s da a db b ga ga gb gb}", "net bulk is not given"),
+    (f"eu::ccpair c nfet 1 0.5 ABBA {CC_NETS} 1 {{s a}}", "bar order 's a' does not name the column nets"),
+    (f"eu::ccpair c nfet 5um 0.5 ABBA {CC_NETS}", "ccpair: finger width '5um' is no number"),
+    (f"eu::ccpair c nfet 1 abc ABBA {CC_NETS}", "ccpair: gate length 'abc' is no number"),
+    ("eu::ccpair c nfet 1 0.5 ABBA {sa s sb s da s db b ga ga gb gb bulk vss}",
+     "ccpair: device A drains into its own source s"),
+    ("eu::rows r nfet {} vss", "rows: no row is given"),
+
+    # mirror
+    ("eu::mirror m nfet 1 0.24 2 {a a b} g s vss", "gate length 0.24 um is below 0.25 um"),
+    ("eu::mirror m nfet 1 100.01 2 {a a b} g s vss", "gate length 100.01 um is above 100 um"),
+    ("eu::mirror m nfet 0.41 0.5 2 {a a b} g s vss", "finger width 0.41 um is below the kit's 0.42 um"),
+    ("eu::mirror m nfet 100.01 0.5 2 {a a b} g s vss", "finger width 100.01 um is above 100 um"),
+    ("eu::mirror m xfet 1 0.5 2 {a a b} g s vss", "device kind xfet is neither nfet nor pfet"),
+    ("eu::mirror m nfet 1 0.5 0 {a a b} g s vss", "units per row '0' is no positive count"),
+    ("eu::mirror m nfet 1 0.5 1.5 {a a b} g s vss", "units per row '1.5' is no positive count"),
+    ("eu::mirror m nfet 1 0.5 2 {} g s vss", "no unit is given"),
+    ("eu::mirror m nfet 1 0.5 2 {a s} g s vss", "a unit drains into its own source s"),
+    ("eu::mirror m nfet 5um 0.5 2 {a a b} g s vss", "mirror: finger width '5um' is no number"),
+    ("eu::mirror m nfet 1 abc 2 {a a b} g s vss", "mirror: gate length 'abc' is no number"),
+
+    # isopair
+    (f"eu::isopair i 1 0.24 2 {ISO_NETS}", "gate length 0.24 um is below 0.25 um"),
+    (f"eu::isopair i 1 0.14 1 {ISO_NETS}", "gate length 0.14 um is below the kit's 0.15 um"),
+    (f"eu::isopair i 1 100.01 1 {ISO_NETS}", "gate length 100.01 um is above 100 um"),
+    (f"eu::isopair i 0.41 0.5 1 {ISO_NETS}", "finger width 0.41 um is below the kit's 0.42 um"),
+    (f"eu::isopair i 100.01 0.5 1 {ISO_NETS}", "finger width 100.01 um is above 100 um"),
+    (f"eu::isopair i 1 0.5 0 {ISO_NETS}", "finger count '0' is no positive count"),
+    (f"eu::isopair i 1 0.5 two {ISO_NETS}", "finger count 'two' is no positive count"),
+    ("eu::isopair i 1 0.5 1 {sa vdd da x ga g bulka w sb vdd db y gb g bulkb w}",
+     "both devices sit on bulk w, so they need no isolation"),
+    ("eu::isopair i 1 0.5 1 {sa vdd da x ga g bulka wa sb vdd db y gb g}", "net bulkb is not given"),
+    (f"eu::isopair i abc 0.5 1 {ISO_NETS}", "isopair: finger width 'abc' is no number"),
+    (f"eu::isopair i 1 5um 1 {ISO_NETS}", "isopair: gate length '5um' is no number"),
+
+    # reschain
+    ("eu::reschain r 0.49 {dummy a dummy} {a {p q}} vss", "strip length 0.49 um is below the kit's 0.5 um"),
+    ("eu::reschain r 200.01 {dummy a dummy} {a {p q}} vss", "strip length 200.01 um is above 200 um"),
+    ("eu::reschain r 0.5 {} {a {p q}} vss", "no strip is given"),
+    ("eu::reschain r 0.5 {dummy b dummy} {a {p q}} vss", "strip 1 belongs to b, which is no chain"),
+    ("eu::reschain r 0.5 {dummy a dummy} {a {p}} vss", "chain a needs two end nets, not 'p'"),
+    ("eu::reschain r 0.5 {dummy a dummy} {a {p q r}} vss", "chain a needs two end nets, not 'p q r'"),
+    ("eu::reschain r 0.5 {dummy a dummy} {a {p q} b {x y}} vss", "chain b has no strip"),
+    ("eu::reschain r 0.5um {dummy a dummy} {a {p q}} vss", "reschain: strip length '0.5um' is no number"),
+    ("eu::reschain r abc {dummy a dummy} {a {p q}} vss", "reschain: strip length 'abc' is no number"),
+
+    # guardring
+    ("eu::guardring g xtap 0.84 0.84 vss", "ring kind xtap is neither ptap nor ntap"),
+    ("eu::guardring g ptap 0.84 0.84 vss 0.33", "ring width 0.33 um is below 0.34 um"),
+    ("eu::guardring g ptap 0.83 0.84 vss", "inner width 0.83 um is below 0.84 um"),
+    ("eu::guardring g ptap 0.84 0.83 vss", "inner height 0.83 um is below 0.84 um"),
+    ("eu::guardring g ptap abc 0.84 vss", "guardring: inner width 'abc' is no number"),
+    ("eu::guardring g ptap 0.84 1um vss", "guardring: inner height '1um' is no number"),
+    ("eu::guardring g ptap 0.84 0.84 vss 5um", "guardring: ring width '5um' is no number"),
+    ("eu::guardring g ptap Inf 0.84 vss", "guardring: inner width 'Inf' is no number"),
+    ("eu::guardring g ptap 0.84 0.84 {}", "guardring: the ring's net has no name"),
+    ("eu::reschain r 0.5 {a a a} {a {p a_1}} vss", "end net a_1 clashes with the inner nodes of chain a"),
 ])
 def test_refused(tmp_path, call, words):
     print(f"refusing: {call}")
@@ -50,11 +139,46 @@ def test_refused(tmp_path, call, words):
     "eu::unitarray a 2 {{t0 0.42 t0 0.42}} {t0 g} g",
     "eu::unitarray a 2 {{t0 1.0 t1 1.0}} {t0 t1 g} g",
     "eu::resarray b 0.5 2 vdd p n",
+
+    # strip
+    f"{STRIP} nfet d 0.42 0.15 0 0 {{{{g a b}}}}",
+    f"{STRIP} pfet d 0.42 0.15 0 0 {{{{g a b}}}}",
+    f"{STRIP} nfet d 100 0.15 0 0 {{{{g a b}}}}",
+    f"{STRIP} nfet d 0.42 100 0 0 {{{{g a b}}}}",
+    f"{STRIP} nfet d 0.42 0.25 0 0 {{{{g a b}} {{g b a}}}}",
+
+    # ccpair
+    f"eu::ccpair c nfet 1 0.25 ABBA {CC_NETS}",
+    f"eu::ccpair c nfet 0.42 0.5 ABBA {CC_NETS}",
+
+    # mirror
+    "eu::mirror m nfet 1 0.25 1 {a} g s vss",
+    "eu::mirror m pfet 0.42 0.5 2 {a a b} g s vdd",
+
+    # isopair
+    f"eu::isopair i 1 0.15 1 {ISO_NETS}",
+    f"eu::isopair i 0.42 0.25 2 {ISO_NETS}",
+
+    # reschain
+    "eu::reschain r 0.5 {dummy a dummy} {a {p q}} vss",
+    "eu::reschain r 200 {a} {a {p q}} vss",
+
+    # guardring
+    "eu::guardring g ptap 0.84 0.84 vss",
+    "eu::guardring g ntap 0.84 0.84 vdd 0.34",
 ])
 def test_accepted_at_limit(tmp_path, call):
     print(f"drawing: {call}")
     caught, message = generate(tmp_path, call)
     assert not caught, message
+
+
+def test_isopair_keeps_drain_of_b(tmp_path):
+    call = "eu::isopair i 1 0.5 1 {sa vdd da x ga x bulka wa sb vdd db y gb z bulkb wb}; set eu::spice_lines"
+    print(f"drawing: {call}")
+    caught, message = generate(tmp_path, call)
+    assert not caught, message
+    assert "Xb0 y z vdd wb" in message, message
 
 
 @pytest.mark.parametrize("name, value, words", [

@@ -1,0 +1,86 @@
+# Cell assembly on bars and trunks
+
+namespace eval eu {
+    variable placed {}
+}
+
+# Place a built cell with its origin at (x, y) and record its bars in the cell being edited
+proc eu::place {cell info x y} {
+    variable placed
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
+    getcell $cell child 0 0
+    dict for {net list} [dict get $info bars] {
+        foreach bar $list {
+            lassign $bar by xa xb
+            lappend placed [list $net [expr {$y + $by}] [expr {$x + $xa}] [expr {$x + $xb}]]
+        }
+    }
+}
+
+# Run a metal3 trunk for a net at x over all its placed bars, lengthening a bar that
+# stops short in metal2. Returns the trunk's lowest and highest point.
+proc eu::trunk {net x} {
+    variable placed
+    set ys {}
+    foreach bar $placed {
+        lassign $bar name y xa xb
+        if {$name ne $net} continue
+        if {$x - 0.2 < $xa} {rect m2 [expr {$x - 0.2}] [expr {$y - 0.16}] $xa [expr {$y + 0.16}]}
+        if {$x + 0.2 > $xb} {rect m2 $xb [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]}
+        via2 $x $y
+        lappend ys $y
+    }
+    if {![llength $ys]} {error "trunk: net $net has no bar"}
+    set ys [lsort -real $ys]
+    rect m3 [expr {$x - 0.15}] [expr {min([lindex $ys 0], [lindex $ys end] - 1.0)}] [expr {$x + 0.15}] [lindex $ys end]
+    return [list [lindex $ys 0] [lindex $ys end]]
+}
+
+# Stack built groups {name info ...} bottom to top in a new cell, each centred on one
+# vertical axis, with more room round the groups named in wells. Returns the axis.
+proc eu::stack {top groups wells} {
+    load $top -silent
+    set widest 0
+    foreach {name info} $groups {set widest [expr {max($widest, [dict get $info width])}]}
+    set axis [expr {round($widest / 2.0 * 200) / 200.0 + 1.0}]
+    set y 1.0
+    set previous ""
+    foreach {name info} $groups {
+        set well [expr {$name in $wells}]
+        if {$previous ne "" && ($well || $previous)} {set y [expr {$y + 1.5}]}
+        set x [expr {round(($axis - [dict get $info width] / 2.0) * 200) / 200.0}]
+        place ${top}_$name $info $x $y
+        puts [format "%s: %-6s at x %6.2f y %6.2f, %5.1f by %5.1f um" $top $name $x $y [dict get $info width] [dict get $info height]]
+        set y [expr {$y + [dict get $info height] + 1.0}]
+        set previous $well
+    }
+    return $axis
+}
+
+# Run a trunk for every net, the pairs mirrored about the axis outside the single nets,
+# and label the ports at the foot of their trunks. A net named - leaves its track empty.
+proc eu::trunks {axis pairs singles ports {pitch 0.8}} {
+    set x0 [expr {$axis - ([llength $singles] - 1) * $pitch / 2.0}]
+    set k 0
+    foreach net $singles {
+        dict set at $net [expr {$x0 + $k * $pitch}]
+        incr k
+    }
+    set k 0
+    foreach pair $pairs {
+        set offset [expr {([llength $singles] - 1) * $pitch / 2.0 + ($k + 1) * $pitch}]
+        dict set at [lindex $pair 0] [expr {$axis - $offset}]
+        dict set at [lindex $pair 1] [expr {$axis + $offset}]
+        incr k
+    }
+    foreach net $ports {
+        if {![dict exists $at $net]} {error "trunks: port $net has no trunk"}
+    }
+    dict unset at -
+    dict for {net x} $at {
+        lassign [trunk $net $x] y0 y1
+        if {$net in $ports} {
+            pin $net m3 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y0 + 0.15}]
+        }
+    }
+}

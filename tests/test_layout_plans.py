@@ -1,0 +1,61 @@
+"""Core and bias layouts refuse sizes their floorplans cannot draw"""
+
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def draw(tmp_path, cell, changes):
+    """Run a cell's layout script on a copy whose sizes file has the changes; return its output."""
+    for folder in ("design", "prim"):
+        (tmp_path / folder).mkdir()
+        for source in (ROOT / folder).glob("*.tcl"):
+            (tmp_path / folder / source.name).write_text(source.read_text())
+    sizes = tmp_path / "design/sizes.tcl"
+    lines = sizes.read_text().splitlines()
+    for name, value in changes.items():
+        assert any(line.startswith(f"set {name} ") for line in lines), name
+        lines = [f"set {name} {value}" if line.startswith(f"set {name} ") else line for line in lines]
+    sizes.write_text("\n".join(lines) + "\n")
+    work = tmp_path / "mag"
+    work.mkdir()
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+                          str(tmp_path / f"design/{cell}.tcl")],
+                         cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("cell, changes, words", [
+    ("ed_core", {"core_m1_nf": 18}, "core_m1_nf 18 does not fill whole ABBA groups"),
+    ("ed_core", {"core_m1_nf": 15}, "core_m1_nf 15 is odd"),
+    ("ed_core", {"core_load_nf": 3}, "core_load_nf 3 is odd"),
+    ("ed_core", {"core_rcm_l": 1010}, "core_rcm_l 1010 um is no multiple of the 50 um strips"),
+    ("ed_core", {"core_rdeg_l": 55}, "core_rdeg_l 55 um is no multiple of the 10 um strips"),
+    ("ed_core", {"core_bleed_m": 12}, "core_bleed_m 12 is no multiple of the 8 units"),
+    ("ed_core", {"core_tail_m": 53}, "the top tail row needs even counts, not 3 and 2"),
+    ("ed_core", {"core_ctl_m": 6}, "holds 7 units a side and 2 reference units, not 6 and 2"),
+    ("ed_core", {"core_m1_l": 0.2}, "gate length 0.2 um is below 0.25 um"),
+    ("ed_core", {"core_m1_w": "80um"}, "core_m1_w '80um' is no number"),
+    ("ed_bias", {"bias_rd_l": "4x9"}, "bias_rd_l '4x9' is no number"),
+    ("ed_bias", {"bias_pref_m": 3}, "two reference units, not bias_pref_m 3"),
+    ("ed_bias", {"bias_rt_l": 25}, "bias_rt_l 25 um is no multiple of the 12 um strips"),
+    ("ed_bias", {"bias_vref_bot_l": 230}, "bias_vref_bot_l 230 um is no multiple of the 12 um strips"),
+])
+def test_refused(tmp_path, cell, changes, words):
+    print(f"drawing {cell} with {changes}")
+    output = draw(tmp_path, cell, changes)
+    assert words in output, output[-2000:]
+    assert not (tmp_path / f"build/gds/{cell}.gds").exists()
+
+
+@pytest.mark.parametrize("cell", ["ed_core", "ed_bias"])
+def test_drawn_from_the_sizes(tmp_path, cell):
+    print(f"drawing {cell} from the committed sizes")
+    output = draw(tmp_path, cell, {})
+    assert (tmp_path / f"build/gds/{cell}.gds").stat().st_size > 0, output[-2000:]
+    assert f"{cell}: " in output
