@@ -4,7 +4,7 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
 
-.PHONY: all views netlist layout signoff test sizes clean coupler-crossing cout
+.PHONY: all views netlist layout signoff test sizes clean coupler-crossing layout-probe
 
 all: views signoff
 
@@ -80,24 +80,10 @@ coupler-crossing: build/netlist/wurx_detector.spice
 	cd build/probe && ngspice -b coupler_ss_cold.sp > coupler_ss_cold.log 2>&1
 	grep -E '^(level_|ratio_|c[1q]_ff)' build/probe/coupler_ss_cold.log
 
-# Measure the core's output capacitance per side at tt, in the slice netlist with the
-# schematic core and bias, and again with both extracted. The bias must change along
-# with the core, because the layout draws each mirror unit as two narrower fingers and
-# the mirror ratios hold only when reference and copies are drawn alike.
-cout: build/netlist/wurx_detector.spice build/gds/ed_core.gds build/gds/ed_bias.gds
+# Run the cout, gain and bandwidth decks at tt with the schematic core and bias, then
+# with both extracted. The bias is swapped along with the core, because the layout
+# draws each mirror unit as two narrower fingers, and the ratios hold only when the
+# reference and its copies are drawn alike.
+layout-probe: build/netlist/wurx_detector.spice build/gds/ed_core.gds build/gds/ed_bias.gds
 	signoff extract signoff/detector.toml ed_core ed_bias
-	mkdir -p build/probe
-	awk '/^\.subckt ed_(core|bias) /{skip = 1} !skip {print} /^\.ends/{skip = 0}' build/netlist/wurx_detector.spice > build/probe/slice_extracted.spice
-	cat build/extracted/ed_core.spice build/extracted/ed_bias.spice >> build/probe/slice_extracted.spice
-	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/probe/.spiceinit
-	for view in schematic extracted; do \
-	  netlist=../netlist/wurx_detector.spice; \
-	  if [ $$view = extracted ]; then netlist=slice_extracted.spice; fi; \
-	  { head -1 benches/cout.sp; \
-	    echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt"; \
-	    echo ".include $$netlist"; \
-	    tail -n +2 benches/cout.sp; } > build/probe/cout_$$view.sp; \
-	  (cd build/probe && ngspice -b cout_$$view.sp > cout_$$view.log 2>&1) || { tail -20 build/probe/cout_$$view.log; exit 1; }; \
-	  echo "== $$view core and bias"; \
-	  grep -E '^(c_[pn]_ff|ro_kohm|c_pole_ff|f3db) ' build/probe/cout_$$view.log || { echo "cout: no figures in build/probe/cout_$$view.log" >&2; exit 1; }; \
-	done
+	sh scripts/layout_probe.sh $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice

@@ -68,7 +68,7 @@ set rows [list \
     [list bs [expr {$core_bleed_sw_w / $core_bleed_sw_nf}] $core_bleed_sw_l [lrepeat $core_bleed_sw_nf {enb vdd bls}]]]
 for {set k 0} {$k < 2} {incr k} {
     set part [lrange $bleed_row [expr {$k * $core_bleed_m}] [expr {($k + 1) * $core_bleed_m - 1}]]
-    lappend rows [list b$k [half $core_unit_p_w] $core_unit_p_l [units pbias bls $part] {na bls nb}]
+    lappend rows [list b$k [half $core_unit_p_w] $core_unit_p_l [units pbias bls $part] [lindex {{na bls nb} {nb bls na}} $k]]
 }
 lappend rows [list c [half $core_ctl_w] $core_ctl_l [units vbc bls $ctl_order] {na bls nb vbc}]
 lappend groups bleed [eu::rows ed_core_bleed pfet $rows vdd 0]

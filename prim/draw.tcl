@@ -3,6 +3,7 @@ namespace eval eu {
     variable grid 200
     variable spice_lines {}
     variable spice_dir .
+    variable bar_pitch 0.6
 }
 
 # Give a length in microns, snapped to the 5 nm grid

@@ -98,8 +98,9 @@ proc eu::strip {kind prefix w l x y fingers} {
 # above it, one bar a net in the order given, each bar running from xa to xb.
 # Returns the bars as a dict of net to {y xa xb} lists, and the lowest and highest bar edge.
 proc eu::channels {strip below above xa xb} {
+    variable bar_pitch
     set bars [dict create]
-    set pitch 0.6
+    set pitch $bar_pitch
     set y_low [expr {[dict get $strip y0] - 0.45}]
     foreach col [dict get $strip cols] {
         lassign $col x net
@@ -183,6 +184,7 @@ proc eu::tie_bar {bars net ring} {
 # Bars cross the ring's sides, so that the level above can join them anywhere.
 # Returns the strip, its bars and the inner right and top edges for the ring.
 proc eu::row {kind prefix w l fingers bulk x y {indent 0} {span 0} {order {}}} {
+    variable bar_pitch
     set margin 0.6
     set below {}
     set above {}
@@ -197,7 +199,7 @@ proc eu::row {kind prefix w l fingers bulk x y {indent 0} {span 0} {order {}}} {
         if {[lsort $order] ne [lsort $below]} {error "row: bar order '$order' does not name the column nets '$below'"}
         set below $order
     }
-    set y_diff [expr {$y + $margin + 0.16 + ([llength $below] - 1) * 0.6 + 0.45}]
+    set y_diff [expr {$y + $margin + 0.16 + ([llength $below] - 1) * $bar_pitch + 0.45}]
     set strip [strip $kind $prefix $w $l [expr {$x + $margin + $indent}] $y_diff $fingers]
     strip_spice $kind $prefix $w $l $fingers $bulk
     set x_end [expr {max([dict get $strip x1] + $margin, $x + $span)}]
