@@ -80,7 +80,7 @@ coupler-crossing: build/netlist/wurx_detector.spice
 	cd build/probe && ngspice -b coupler_ss_cold.sp > coupler_ss_cold.log 2>&1
 	grep -E '^(level_|ratio_|c[1q]_ff)' build/probe/coupler_ss_cold.log
 
-# Run the cout, gain and bandwidth decks at tt with the schematic core and bias, then
+# Run the cout, gain, bandwidth and quad_node decks at tt with the schematic core and bias, then
 # with both extracted. The bias is swapped along with the core, because the layout
 # draws each mirror unit as two narrower fingers, and the ratios hold only when the
 # reference and its copies are drawn alike.
