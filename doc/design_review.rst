@@ -76,7 +76,10 @@ Findings R1 to R10
        schematic and then on the extracted slice (issue 3).
      - open: the schematic gives 21.6 dB and 5.6 MHz at ``tt`` and 18.0 dB
        at ``ss_hot``, so neither the 24 dB target nor row 1 at ``ss_hot`` is
-       met (Detector core runs, and the core note's Design limits)
+       met (Detector core runs, and the core note's Design limits). With the
+       core and bias extracted, ``tt`` reads 18.0 dB and 4.06 MHz, and each
+       output carries 102 fF of its own against the 40 fF the budget leaves
+       beside the load (Core and bias layout, commit d678693)
    * - R5
      - With the first-cut quad the output offset sigma is about 140 mV, as
        large as the signal. A span of plus or minus 240 mV covers only

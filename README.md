@@ -1,6 +1,6 @@
 # Eupane
 
-Eupane is a Magic layout-primitive library for SKY130 and the 405 MHz self-mixing envelope detector slice of an implant's wake-up receiver that is built from it. Every device is a 1.8 V `nfet_01v8`, `pfet_01v8` or a `res_high_po` resistor, and every layout is drawn by the project's own Magic Tcl generators. The slice `wurx_detector` joins three cells: the self-mixing core `ed_core` (`doc/ed_core.md`), its bias `ed_bias` (`doc/ed_bias.md`) and the 6-bit bulk-trim DAC `trim_dac` (`doc/trim_dac.md`). The DAC is laid out and signed off. The core and bias exist as schematics, and their rows are held on the schematic until their layouts exist (`doc/core_runs.md` gives the figures).
+Eupane is a Magic layout-primitive library for SKY130 and the 405 MHz self-mixing envelope detector slice of an implant's wake-up receiver that is built from it. Every device is a 1.8 V `nfet_01v8`, `pfet_01v8` or a `res_high_po` resistor, and every layout is drawn by the project's own Magic Tcl generators. The slice `wurx_detector` joins three cells: the self-mixing core `ed_core` (`doc/ed_core.md`), its bias `ed_bias` (`doc/ed_bias.md`) and the 6-bit bulk-trim DAC `trim_dac` (`doc/trim_dac.md`). All three cells are laid out and pass DRC, LVS and extraction (`doc/core_layout.md` for the core and bias). The slice itself has no layout yet, so its rows are held on the schematic (`doc/core_runs.md` gives the figures).
 
 ## Getting started
 
@@ -21,11 +21,11 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 
 | folder | contents |
 |---|---|
-| `prim/` | Magic Tcl primitive generators: unit-current array, matched resistor array, drawing helpers |
-| `design/` | xschem schematics and symbols of `trim_dac`, `ed_core`, `ed_bias` and `wurx_detector`, the DAC's layout generator and the sizes file `sizes.tcl` |
+| `prim/` | Magic Tcl primitive generators: transistor strips and rows, common-centroid pair, current mirror, well-isolated pMOS pair, resistor arrays, unit-current array, guard ring, and the stacking and trunk helpers of a cell |
+| `design/` | xschem schematics and symbols of `trim_dac`, `ed_core`, `ed_bias` and `wurx_detector`, the layout scripts of the three cells and the sizes file `sizes.tcl` |
 | `sizing/` | the sizing scripts of the DAC and of the core and bias, with their budgets |
 | `benches/` | ngspice testbenches and their post scripts |
-| `scripts/` | the schematic size check, the drawing script of the core schematics and the junction estimate of the schematic netlists |
+| `scripts/` | the schematic size check, the drawing script of the core schematics, the junction estimate of the schematic netlists, the layout probe and the wiring sum of an extracted net |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | unit tests, their inputs in `cases/` and the planted faults in `faults/` |
@@ -39,3 +39,9 @@ The schematic netlists are LVS netlists without diffusion areas. `make netlist` 
 ## Working on a bench
 
 While you design, `signoff sim signoff/detector.toml dac --corner tt` runs one bench on the extracted layout and prints all that it prints, and `--schematic` runs it on the schematic instead. Add `--samples 0` to leave out mismatch. The slice benches are `gain`, `gaintrim`, `bandwidth`, `settle`, `supply`, `trim`, `curve` and `coupler`. Two probes run outside the sign-off run: `make coupler-crossing` runs the coupler probe at the `ss` cold crossing, and `benches/am_check.sp` is the amplitude-modulated cross-check of the bandwidth (`doc/core_runs.md` says how it was run).
+
+## Layout
+
+`make views` runs each cell's layout script (`design/trim_dac.tcl`, `design/ed_core.tcl`, `design/ed_bias.tcl`) in Magic, each in an empty folder of its own under `build/mag/`, and writes the GDS to `build/gds/`. The scripts read `design/sizes.tcl` and refuse sizes their floorplans cannot draw. Never edit a layout by hand. Change the sizes or the script, then run `make views` again. `doc/core_layout.md` explains how the core and bias are put together.
+
+`make layout-probe` extracts `ed_core` and `ed_bias` with `signoff extract` and runs the `cout`, `gain`, `bandwidth` and `quad_node` decks at `tt`, first with the schematic core and bias in the slice netlist and then with both extracted. It takes about five minutes. `python3 scripts/net_caps.py build/extracted/ed_core.spice out_p out_n` lists the wiring capacitance of nets in an extracted netlist, largest neighbour first.

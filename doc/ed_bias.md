@@ -51,3 +51,7 @@ Each device uses the sizes named in its kind column from `design/sizes.tcl`. A t
 | `MIP` enable inverter | pfet_01v8, `bias_inv_wp` / `bias_inv_l` | `enb` | `en` | `vdd` | `vdd` | 1 |
 
 `MPRS` has its gate on `vss` and is always on. It stands in for the core's bleed switch `MBS`, so that `pbs` sits at about the voltage of the core's node `bls`.
+
+## Layout
+
+`design/ed_bias.tcl` draws the bias from the sizes file (Core and bias layout). Its mirror units are drawn as two fingers of half the unit width, like those of the core, so the core and the bias must be simulated both extracted or both from the schematic. The resistors `RT`, `RR1` and `RR2` are strips of 12 um in one array, and `RD` is drawn in four strips of its own.

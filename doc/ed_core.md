@@ -80,3 +80,7 @@ Note that the quad devices `M3` to `M6` have their drain pin on `na` or `nb` and
 The pole at the quad's source nodes sets most of the design. The RF current of `M1` reaches the quad only through the admittance at `na`, in which the quad's own transconductance (`2 Iq / (n UT)`) competes with the drain, source and junction capacitance of that node. The sizing script puts this pole at 476 MHz at `ss_hot` (`make sizes` at commit f6d32e1), not far above the 405 MHz carrier. More quad current raises that pole but raises the output offset in proportion, and a larger quad lowers its mismatch but adds capacitance. The ratio of the offset sigma to the signal therefore stays near 0.6 to 0.7 for any quad current, so the gain that the trim range can cover is limited. This cut takes about 15 uA per side and a 270 uA tail, which leaves the supply within 5 uA of its limit (320.8 uA at `fs` in the sign-off run named in `doc/core_runs.md`).
 
 The quad's slope `1 / (n UT)` and its source pole both fall with temperature, so the gain at `ss_hot` lies 3.6 dB below `tt` in the sign-off run of `doc/core_runs.md`. `doc/core_runs.md` gives the figures of every corner and names the runs.
+
+## Layout
+
+`design/ed_core.tcl` draws the core from the sizes file, and the Core and bias layout note describes the floorplan and the figures after extraction. The layout draws the quad as four fingers of 7.25 um for each device, with `na` and `nb` on the shared outer columns of each pair. The extraction adds about 63 fF of wiring to `na` and 68 fF to `nb`, which costs 3.6 dB of gain at `tt` (`make layout-probe` at commit d678693).

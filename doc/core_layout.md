@@ -1,0 +1,98 @@
+# Core and bias layout
+
+The layouts of `ed_core` and `ed_bias` are drawn by `design/ed_core.tcl` and `design/ed_bias.tcl` from `design/sizes.tcl`, with the primitive generators in `prim/`. Every transistor is a single-finger device from the kit's Magic generator, and neighbouring fingers on one net share their diffusion column. `make views` writes `build/gds/ed_core.gds` and `build/gds/ed_bias.gds`, and `signoff run signoff/detector.toml` checks both in DRC, LVS and extraction.
+
+## How a cell is built
+
+Each group of devices is a strip of fingers inside its own tap ring: a p-tap ring round nMOS, an n-tap ring in an n-well round pMOS. Below a strip runs a channel of metal2 bars, one for each source or drain net, and every metal1 column drops to the bar of its net. Above it runs a second channel with one bar for each gate net. A group of several rows has a tap strip between rows, so that no device lies more than 15 um from a tap. The bars cross the ring's sides, and the ring itself carries a bar on its lower side.
+
+The groups are stacked bottom to top and centred on one vertical axis. Every net then gets one metal3 trunk, which drops a via onto each bar of its net and lengthens a bar that stops short. The differential nets have trunks mirrored about the axis, with the single nets in between, and an empty track on each side of `out_p` and `out_n`. The ports are labelled on metal3 at the foot of their trunks.
+
+Matched devices follow the architecture's plan (Eupane architecture, Layout). The input pair is common-centroid in ABBA groups of two-finger units. Each cross-coupled pair of the quad is common-centroid in four fingers. The loads sit each in their own n-well ring on `bulk_n` and `bulk_p`. The tail, the bleeding and the bias mirrors are rows of equal units, and `Rcm` and the bias resistors are interleaved strip arrays with dummies.
+
+## Primitive generators
+
+| generator | file | draws |
+|---|---|---|
+| `eu::strip` | `prim/strip.tcl` | a row of single fingers, sharing diffusion where nets allow and L is at least 0.25 um |
+| `eu::rows` | `prim/strip.tcl` | rows of fingers stacked in one ring, with tap strips between rows |
+| `eu::ccpair` | `prim/ccpair.tcl` | common-centroid pair of two-finger units from an A/B pattern, with a dummy at each end |
+| `eu::mirror` | `prim/mirror.tcl` | ratioed mirror of two-finger units in rows, with a dummy at each row end |
+| `eu::isopair` | `prim/isopair.tcl` | two pMOS, each in its own n-well inside its own n-tap ring |
+| `eu::reschain` | `prim/reschain.tcl` | `res_high_po_0p35` strips in chains, joined alternately top and bottom, with dummies |
+| `eu::guardring` | `prim/guardring.tcl` | a p-tap or n-tap ring as a cell of its own |
+| `eu::stack`, `eu::trunks` | `prim/place.tcl` | the stacking and the trunks of a cell |
+
+Each generator refuses a size outside the kit's rules or its own plan with a message that names the size (`tests/test_generators.py`), and writes its SPICE subcircuit to `build/spice/`. Pairs and mirrors need L of at least 0.25 um, because shorter fingers put their gate contacts closer than the poly spacing. The switches at L = 0.15 um are therefore drawn as separate fingers. A group built with its spines left out (the last argument 0) relies on the cell's trunks to join its rows, so its own SPICE file then holds only when the trunks are there. The layout scripts refuse sizes that their floorplans cannot draw (`tests/test_layout_plans.py`).
+
+The layout differs from the schematic in the finger count of some devices, which LVS accepts after it merges parallel fingers. The quad is drawn as four fingers of 7.25 um against the schematic's two of 14.5 um, and every mirror unit as two fingers of half the unit width. The kit's models bin on finger width, so the currents of such units differ slightly from a single finger. The core and the bias must therefore be simulated both extracted or both from the schematic. Mixing an extracted core with a schematic bias cut the supply current from 317 uA to 291 uA and drove the output common mode to 1.78 V.
+
+## Floorplan
+
+Groups of `ed_core`, bottom to top (sizes as printed by `make views` at commit 3fad1ee):
+
+| group | devices | width by height (um) |
+|---|---|---|
+| tail | `MT` (54 units), `MTA`, `MTB` (2 units each), in rows of 10 units | 52.5 by 51.0 |
+| switch | `MTS`, `MCSA`, `MCSB` | 5.6 by 15.8 |
+| cmfb | `MA`, `MB`, common-centroid ABBA | 17.3 by 8.0 |
+| rdeg | `RDEG` in five 10 um strips | 8.0 by 19.6 |
+| bleed | `MBS`, `MBA`, `MBB`, `MCA`, `MCB`, `MD` in one n-well on `vdd` | 27.4 by 25.0 |
+| in | `M1`, `M2`, ABBA four times | 21.6 by 11.4 |
+| quad | `M3` to `M6`, `MSN` | 18.1 by 18.3 |
+| short | `MSP` in an n-well on `vdd` | 2.6 by 4.5 |
+| load | `M7`, `M8`, each in its own n-well ring | 40.4 by 12.0 |
+| rcm | `RCMP`, `RCMN`, twenty 50 um strips each, interleaved ABBA | 37.1 by 61.4 |
+| rb | `RB1P`, `RB1N`, `RBQP`, `RBQN` | 7.2 by 28.6 |
+| cin | `CP1`, `CN1`, each in its own n-well ring on its gate node | 46.7 by 13.4 |
+| cq | `CPQ`, `CNQ`, likewise | 46.7 by 13.4 |
+
+The bleeding sits below the input pair, so that `out_p` and `out_n` run only from the quad to the resistors. The bias cell stacks its nMOS mirror, the replica diodes with the divider switch and the inverter, the replica and divider resistors, the pMOS rows and the kick capacitor `CK` in its own well on `ibias`.
+
+## Results
+
+`signoff run signoff/detector.toml` at commit 3fad1ee:
+
+| cell | DRC | LVS | extraction | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| `trim_dac` | pass | pass | pass | 5,139 | 394 |
+| `ed_core` | pass | pass | pass | 16,116 | 1,238 |
+| `ed_bias` | pass | pass | pass | 4,388 | 289 |
+
+The three cells add up to 25,643 um2, above the 0.02 mm2 goal of the slice. The groups of `ed_core` fill about half of its bounding box, because the stack is as wide as the tail mirror and most groups are narrower. The slice floorplan must place the narrow groups side by side to reach the goal.
+
+## Output capacitance
+
+`make layout-probe` at commit d678693 runs the slice at `tt` with the schematic core and bias, and again with both extracted. Its `cout` deck injects opposite AC currents into the outputs without a load capacitor, reads the capacitance from the admittance at 20 MHz, and again from the output pole as `1 / (2 pi Ro f3db)`. `scripts/net_caps.py build/extracted/ed_core.spice out_p out_n` sums the wiring capacitance that the extraction adds to each output.
+
+| figure | schematic | extracted |
+|---|---|---|
+| own capacitance of `out_p`, from the admittance | 69.4 fF | 101.7 fF |
+| own capacitance of `out_n`, from the admittance | 69.3 fF | 102.1 fF |
+| the same from the pole | 69.4 fF | 115.1 fF |
+| wiring of `out_p` / `out_n` in the extracted netlist | | 38.6 / 39.4 fF |
+| output resistance per side | 239.5 kOhm | 238.5 kOhm |
+| with the 50 fF load, against the budget of about 90 fF | 119 fF | 152 fF |
+
+The schematic's own capacitance plus the extracted wiring gives 108 fF for `out_p`, 6 % above the admittance figure. The pole figure reads 13 % high, because the output is not a single pole. The architecture's budget (Eupane architecture, Gain and bandwidth) allows about 90 fF with the load. The core alone already exceeds it by 29 fF on the schematic and by 62 fF after extraction. The largest wiring neighbours of `out_p` are `vss` (9.6 fF, the rings next to the output bars), `nb` (5.1 fF, the quad's channel), `plg` and `cm` (3.5 fF each).
+
+## What extraction costs the slice
+
+The same probe gives these figures at `tt` (`make layout-probe` at commit d678693):
+
+| figure | schematic | extracted core and bias |
+|---|---|---|
+| `gain`, 10 mV at 405 MHz | 21.58 dB | 18.02 dB |
+| `bandwidth`, with 50 fF loads | 5.57 MHz | 4.06 MHz |
+| capacitance of `na` / `nb` in differential mode, 100 MHz | 168.2 / 168.2 fF | 227.1 / 238.1 fF |
+| differential swing at `na`, `nb`, peak to peak | 71.2 mV | 58.9 mV |
+| differential swing at the input pair gates | 17.7 mV | 17.2 mV |
+| differential swing at the quad gates | 18.2 mV | 17.5 mV |
+
+The gain is lost at the quad's source nodes. The gate swings fall by only 3 % to 4 %, but the swing at `na` and `nb` falls by 1.7 dB, and the source pole's extra phase at 405 MHz takes most of the rest. The extraction adds 62.7 fF of wiring to `na` and 67.8 fF to `nb` (`scripts/net_caps.py` on the same extraction), chiefly to `bls` (15 fF, the bleed rows' channels) and to `tail` (15 fF, the input pair's interleaved columns). The quad source pole is the budget to defend in the slice layout.
+
+Three further points for the slice layout:
+
+- The couplers' n-wells sit on the gate nodes, as the fix of finding R3 asks (Design review findings), so each of `g1p`, `g1n`, `gqp` and `gqn` carries about 50 fF of well to substrate (53.8 fF from `g1p` to `vss`). Turning the capacitors round would put them in inversion, which R3 rules out at the `ss` cold crossing, so the gates keep this load.
+- `na` and `nb` differ by 5 fF of wiring, because the bar order in the input pair and the control row cannot be mirrored.
+- Wider bar spacing (1.0 um against 0.6 um) was tried on the working tree before commit 3fad1ee and gained only 0.1 dB, so the channels keep 0.6 um.
