@@ -40,9 +40,9 @@ proc eu::pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-# Draw one nf=1 MOS device with the kit's generator, lower-left corner at (x, y).
-# Returns its box and the metal1 rectangles of source, drain and gate.
-proc eu::mos {kind name w l x y {mirror 0}} {
+# Call the kit's generator for one single-finger device with its gate contact on top,
+# the generator's box lower-left at (x, y)
+proc eu::kit_fet {kind name w l x y} {
     set params [sky130::sky130_fd_pr__${kind}_01v8_defaults]
     dict set params w $w
     dict set params l $l
@@ -52,6 +52,12 @@ proc eu::mos {kind name w l x y {mirror 0}} {
     dict set params botc 0
     box values [iu $x] [iu $y] [iu $x] [iu $y]
     magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name {*}$params
+}
+
+# Draw one nf=1 MOS device with the kit's generator, lower-left corner at (x, y).
+# Returns its box and the metal1 rectangles of source, drain and gate.
+proc eu::mos {kind name w l x y {mirror 0}} {
+    kit_fet $kind $name $w $l $x $y
     select cell $name
     if {$mirror} {sideways}
     lassign [box values] bx0 by0 bx1 by1

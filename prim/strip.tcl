@@ -3,14 +3,6 @@
 # Place one single-finger kit transistor with its gate contact on top, diffusion lower-left at (x, y).
 # Returns the diffusion box, the centres of its two metal1 columns and its metal1 gate pad.
 proc eu::finger {kind name w l x y} {
-    set params [sky130::sky130_fd_pr__${kind}_01v8_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params nf 1
-    dict set params guard 0
-    dict set params topc 1
-    dict set params botc 0
-
     # The generator's box starts at the n-well for a pMOS and at the diffusion for an nMOS
     if {$kind eq "pfet"} {
         set bx [expr {$x - 0.18}]
@@ -21,8 +13,7 @@ proc eu::finger {kind name w l x y} {
         set by [expr {$y - 0.13}]
         set pad_gap 0.16
     }
-    box values [iu $bx] [iu $by] [iu $bx] [iu $by]
-    magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name {*}$params
+    kit_fet $kind $name $w $l $bx $by
     select clear
 
     set x1 [expr {$x + $l + 0.58}]

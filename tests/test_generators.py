@@ -16,26 +16,35 @@ ISO_NETS = "{sa vdd da x ga g bulka wa sb vdd db y gb g bulkb wb}"
 # A strip must be drawn into a loaded cell
 STRIP = "load t -silent; eu::strip"
 
+# Cells the calls draw, deleted before each call so that none sees another's drawing
+CELLS = "a b c g i m r t"
 
-def generate(tmp_path, call):
-    """Run one generator call in Magic and return (caught, message)."""
+
+def generate(tmp_path, calls):
+    """Run generator calls one after another in one Magic session; return (caught, message) of each."""
     # Source draw.tcl ahead of the other generators
     sources = [ROOT / "prim/draw.tcl"]
     sources += sorted(path for path in (ROOT / "prim").glob("*.tcl") if path.name != "draw.tcl")
-    script = tmp_path / "call.tcl"
+    script = tmp_path / "calls.tcl"
     script.write_text(
         "".join(f"source {path}\n" for path in sources)
-        + f"puts \"RESULT [catch {{{call}}} message] $message\"\n"
-        "quit -noprompt\n")
+        + "".join(f"load blank{index} -silent\n"
+                  f"foreach name {{{CELLS}}} {{catch {{cellname delete $name}}}}\n"
+                  f"puts \"RESULT {index} [catch {{{call}}} message] [string map {{\\n {{ }}}} $message]\"\n"
+                  for index, call in enumerate(calls))
+        + "quit -noprompt\n")
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
                          cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    lines = [line for line in run.stdout.splitlines() if line.startswith("RESULT ")]
-    assert len(lines) == 1, run.stdout[-2000:] + run.stderr[-2000:]
-    caught, _, message = lines[0][len("RESULT "):].partition(" ")
-    return caught == "1", message
+    results = {}
+    for line in run.stdout.splitlines():
+        if line.startswith("RESULT "):
+            index, caught, message = (line[len("RESULT "):].split(" ", 2) + [""])[:3]
+            results[int(index)] = (caught == "1", message)
+    assert sorted(results) == list(range(len(calls))), run.stdout[-2000:] + run.stderr[-2000:]
+    return [results[index] for index in range(len(calls))]
 
 
-@pytest.mark.parametrize("call, words", [
+REFUSED = [
     ("eu::unitarray a 16 {{t0 0.41 t0 0.41}} {t0 g} g", "unit width 0.41 um"),
     ("eu::unitarray a 16 {{t0 1.01 t0 1.01}} {t0 g} g", "unit width 1.01 um"),
     ("eu::unitarray a 20.01 {{t0 1.0 t0 1.0}} {t0 g} g", "unit length 20.01 um"),
@@ -127,15 +136,9 @@ def generate(tmp_path, call):
     ("eu::guardring g ptap Inf 0.84 vss", "guardring: inner width 'Inf' is no number"),
     ("eu::guardring g ptap 0.84 0.84 {}", "guardring: the ring's net has no name"),
     ("eu::reschain r 0.5 {a a a} {a {p a_1}} vss", "end net a_1 clashes with the inner nodes of chain a"),
-])
-def test_refused(tmp_path, call, words):
-    print(f"refusing: {call}")
-    caught, message = generate(tmp_path, call)
-    assert caught, message
-    assert words in message
+]
 
-
-@pytest.mark.parametrize("call", [
+ACCEPTED = [
     "eu::unitarray a 2 {{t0 0.42 t0 0.42}} {t0 g} g",
     "eu::unitarray a 2 {{t0 1.0 t1 1.0}} {t0 t1 g} g",
     "eu::resarray b 0.5 2 vdd p n",
@@ -166,17 +169,38 @@ def test_refused(tmp_path, call, words):
     # guardring
     "eu::guardring g ptap 0.84 0.84 vss",
     "eu::guardring g ntap 0.84 0.84 vdd 0.34",
-])
-def test_accepted_at_limit(tmp_path, call):
+]
+
+# A diode-connected A must leave B its own drain
+DIODE_PAIR = "eu::isopair i 1 0.5 1 {sa vdd da x ga x bulka wa sb vdd db y gb z bulkb wb}; set eu::spice_lines"
+
+
+@pytest.fixture(scope="module")
+def outcomes(tmp_path_factory):
+    """Every call of this file, run once in one Magic session, since Magic takes a second to start."""
+    calls = [case[0] for case in REFUSED] + ACCEPTED + [DIODE_PAIR]
+    print(f"running {len(calls)} generator calls in one Magic session")
+    return dict(zip(calls, generate(tmp_path_factory.mktemp("generators"), calls)))
+
+
+@pytest.mark.parametrize("call, words", REFUSED)
+def test_refused(outcomes, call, words):
+    print(f"refusing: {call}")
+    caught, message = outcomes[call]
+    assert caught, message
+    assert words in message
+
+
+@pytest.mark.parametrize("call", ACCEPTED)
+def test_accepted_at_limit(outcomes, call):
     print(f"drawing: {call}")
-    caught, message = generate(tmp_path, call)
+    caught, message = outcomes[call]
     assert not caught, message
 
 
-def test_isopair_keeps_drain_of_b(tmp_path):
-    call = "eu::isopair i 1 0.5 1 {sa vdd da x ga x bulka wa sb vdd db y gb z bulkb wb}; set eu::spice_lines"
-    print(f"drawing: {call}")
-    caught, message = generate(tmp_path, call)
+def test_isopair_keeps_drain_of_b(outcomes):
+    print(f"drawing: {DIODE_PAIR}")
+    caught, message = outcomes[DIODE_PAIR]
     assert not caught, message
     assert "Xb0 y z vdd wb" in message, message
 

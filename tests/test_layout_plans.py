@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -30,7 +31,7 @@ def draw(tmp_path, cell, changes):
     return run.stdout + run.stderr
 
 
-@pytest.mark.parametrize("cell, changes, words", [
+REFUSED = [
     ("ed_core", {"core_m1_nf": 18}, "core_m1_nf 18 does not fill whole ABBA groups"),
     ("ed_core", {"core_m1_nf": 15}, "core_m1_nf 15 is odd"),
     ("ed_core", {"core_load_nf": 3}, "core_load_nf 3 is odd"),
@@ -45,17 +46,32 @@ def draw(tmp_path, cell, changes):
     ("ed_bias", {"bias_pref_m": 3}, "two reference units, not bias_pref_m 3"),
     ("ed_bias", {"bias_rt_l": 25}, "bias_rt_l 25 um is no multiple of the 12 um strips"),
     ("ed_bias", {"bias_vref_bot_l": 230}, "bias_vref_bot_l 230 um is no multiple of the 12 um strips"),
-])
-def test_refused(tmp_path, cell, changes, words):
+]
+DRAWN = ["ed_core", "ed_bias"]
+
+
+@pytest.fixture(scope="module")
+def outcomes(tmp_path_factory):
+    """Every draw of this file, each Magic run in a folder of its own, as many at once as there are cores."""
+    jobs = [(cell, changes) for cell, changes, _ in REFUSED] + [(cell, {}) for cell in DRAWN]
+    folders = [tmp_path_factory.mktemp(cell) for cell, _ in jobs]
+    print(f"drawing {len(jobs)} layouts, {os.cpu_count()} at a time")
+    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+        outputs = list(pool.map(lambda job: draw(job[1], *job[0]), zip(jobs, folders)))
+    return {repr(job): (folder, output) for job, folder, output in zip(jobs, folders, outputs)}
+
+
+@pytest.mark.parametrize("cell, changes, words", REFUSED)
+def test_refused(outcomes, cell, changes, words):
     print(f"drawing {cell} with {changes}")
-    output = draw(tmp_path, cell, changes)
+    folder, output = outcomes[repr((cell, changes))]
     assert words in output, output[-2000:]
-    assert not (tmp_path / f"build/gds/{cell}.gds").exists()
+    assert not (folder / f"build/gds/{cell}.gds").exists()
 
 
-@pytest.mark.parametrize("cell", ["ed_core", "ed_bias"])
-def test_drawn_from_the_sizes(tmp_path, cell):
+@pytest.mark.parametrize("cell", DRAWN)
+def test_drawn_from_the_sizes(outcomes, cell):
     print(f"drawing {cell} from the committed sizes")
-    output = draw(tmp_path, cell, {})
-    assert (tmp_path / f"build/gds/{cell}.gds").stat().st_size > 0, output[-2000:]
+    folder, output = outcomes[repr((cell, {}))]
+    assert (folder / f"build/gds/{cell}.gds").stat().st_size > 0, output[-2000:]
     assert f"{cell}: " in output
