@@ -16,9 +16,9 @@ proc half {w} {return [expr {$w / 2.0}]}
 foreach name {core_load_nf core_m1_nf} {
     if {[set $name] % 2} {error "ed_core: $name [set $name] is odd, and the layout draws fingers in pairs"}
 }
-if {$core_rcm_l % 50} {error "ed_core: core_rcm_l $core_rcm_l um is no multiple of the 50 um strips"}
+if {$core_rcm_l % 100} {error "ed_core: core_rcm_l $core_rcm_l um is no multiple of 100 um, the two 50 um strips a resistor has in each ABBA group"}
 if {$core_rdeg_l % 10} {error "ed_core: core_rdeg_l $core_rdeg_l um is no multiple of the 10 um strips"}
-if {$core_bleed_m % 8} {error "ed_core: core_bleed_m $core_bleed_m is no multiple of the 8 units a row holds a side"}
+if {$core_bleed_m % 4} {error "ed_core: core_bleed_m $core_bleed_m is no multiple of 4, the units of an ABBA group"}
 set groups {}
 
 # Tail units, with the CMFB tails and the remainder in a top row
@@ -94,9 +94,10 @@ lappend groups cq [eu::isopair ed_core_cq $core_cc_w $core_cc_l 1 \
 
 # Stack the groups with the bleeding below the input pair, so that the output nets
 # run only from the quad to the sense resistors
-set order {tail switch cmfb rdeg bleed in quad short load rcm rb cin cq}
 set stacked {}
-foreach name $order {lappend stacked $name [dict get $groups $name]}
+foreach name {tail switch cmfb rdeg bleed in quad short load rcm rb cin cq} {
+    lappend stacked $name [dict get $groups $name]
+}
 set axis [eu::stack ed_core $stacked {bleed short load cin cq}]
 eu::trunks $axis {{ta tb} {csa csb} {na nb} {- -} {out_n out_p} {- -} {bulk_n bulk_p} {gqp gqn} {g1p g1n} {rf_p rf_n}} \
     {vss vdd tail ts vbc cm vref en enb nbias pbias plg vb1 vb2 bls} \

@@ -131,25 +131,6 @@ proc eu::channels {strip below above xa xb} {
     return [dict create bars $bars bottom $bottom top [expr {$y_high + 0.16}]]
 }
 
-# Nets of a strip's columns and gates, in order of first use
-proc eu::column_nets {strip} {
-    set nets {}
-    foreach col [dict get $strip cols] {
-        set net [lindex $col 1]
-        if {$net ni $nets} {lappend nets $net}
-    }
-    return $nets
-}
-
-proc eu::gate_nets {strip} {
-    set nets {}
-    foreach pad [dict get $strip pads] {
-        set net [lindex $pad 4]
-        if {$net ni $nets} {lappend nets $net}
-    }
-    return $nets
-}
-
 # SPICE lines of a strip's fingers
 proc eu::strip_spice {kind prefix w l fingers bulk} {
     set k 0
