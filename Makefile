@@ -42,7 +42,7 @@ LAYOUTS := trim_dac ed_core ed_bias
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
 # Run Magic in an empty folder of its own, because a stale .mag there would replace a generated cell
-build/gds/%.gds: design/%.tcl design/sizes.tcl $(wildcard prim/*.tcl)
+build/gds/%.gds: design/%.tcl design/layout_setup.tcl design/sizes.tcl $(wildcard prim/*.tcl)
 	rm -rf build/mag/$* $@ && mkdir -p build/mag/$* build/gds build/spice
 	cd build/mag/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../design/$*.tcl </dev/null > ../../magic_$*.log 2>&1 || { tail -20 ../../magic_$*.log; exit 1; }
 	test -s $@

@@ -1,12 +1,5 @@
 # Self-mixing core layout
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root design sizes.tcl]
-foreach part {draw strip ccpair mirror isopair reschain place} {
-    source [file join $root prim $part.tcl]
-}
-set out [file join $root build]
-file mkdir [file join $out gds] [file join $out spice]
-set eu::spice_dir [file join $out spice]
+source [file join [file dirname [info script]] layout_setup.tcl]
 
 # Check the plan against the sizes
 foreach name [info globals core_*] {

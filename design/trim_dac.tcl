@@ -1,11 +1,5 @@
 # Trim DAC layout
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root design sizes.tcl]
-foreach part {draw unitarray resarray} {
-    source [file join $root prim $part.tcl]
-}
-set out [file join $root build]
-file mkdir [file join $out gds] [file join $out spice]
+source [file join [file dirname [info script]] layout_setup.tcl]
 
 if {$dac_n_ref != 4} {error "trim_dac: the row plan holds four reference units, not $dac_n_ref"}
 if {$dac_r_nseg != 2} {error "trim_dac: the load array holds two segments per load, not $dac_r_nseg"}
