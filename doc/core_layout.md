@@ -25,7 +25,7 @@ Matched devices follow the architecture's plan (Eupane architecture, Layout). Th
 
 Each generator refuses a size outside the kit's rules or its own plan with a message that names the size (`tests/test_generators.py`), and writes its SPICE subcircuit to `build/spice/`. Pairs and mirrors need L of at least 0.25 um, because shorter fingers put their gate contacts closer than the poly spacing. The switches at L = 0.15 um are therefore drawn as separate fingers. A group built with its spines left out (the last argument 0) relies on the cell's trunks to join its rows, so its own SPICE file then holds only when the trunks are there. The layout scripts refuse sizes that their floorplans cannot draw (`tests/test_layout_plans.py`).
 
-The layout differs from the schematic in the finger count of some devices, which LVS accepts after it merges parallel fingers. The quad is drawn as four fingers of 7.25 um against the schematic's two of 14.5 um, and every mirror unit as two fingers of half the unit width. The kit's models bin on finger width, so the currents of such units differ slightly from a single finger. The core and the bias must therefore be simulated both extracted or both from the schematic. Mixing an extracted core with a schematic bias cut the supply current from 317 uA to 291 uA and drove the output common mode to 1.78 V.
+The layout differs from the schematic in the finger count of some devices, which LVS accepts after it merges parallel fingers. The quad is drawn as four fingers of 7.25 um against the schematic's two of 14.5 um, and every mirror unit as two fingers of half the unit width. The kit's models bin on finger width, so the currents of such units differ slightly from a single finger. The core and the bias must therefore be simulated both extracted or both from the schematic. In a hand run of the `cout` deck on the working tree before commit f317fc7, an extracted core with the schematic bias cut the supply current from 317 uA to 291 uA and drove the output common mode to 1.78 V.
 
 ## Floorplan
 
