@@ -39,6 +39,8 @@ proc eu::trunk {net x} {
 # Stack built groups {name info ...} bottom to top in a new cell, each centred on one
 # vertical axis, with more room round the groups named in wells. Returns the axis.
 proc eu::stack {top groups wells} {
+    variable placed
+    set placed {}
     load $top -silent
     set widest 0
     foreach {name info} $groups {set widest [expr {max($widest, [dict get $info width])}]}
@@ -73,8 +75,13 @@ proc eu::trunks {axis pairs singles ports {pitch 0.8}} {
         dict set at [lindex $pair 1] [expr {$axis + $offset}]
         incr k
     }
+    variable placed
     foreach net $ports {
         if {![dict exists $at $net]} {error "trunks: port $net has no trunk"}
+    }
+    foreach bar $placed {
+        set net [lindex $bar 0]
+        if {![dict exists $at $net]} {error "trunks: net $net has bars but no trunk"}
     }
     dict unset at -
     dict for {net x} $at {

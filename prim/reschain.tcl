@@ -24,7 +24,10 @@ proc eu::reschain {cell l strips chains bulk} {
         foreach net $ends {
             if {$net eq ""} {error "reschain: chain $name has an end net with no name"}
             foreach other [dict keys $chains] {
-                if {[regexp "^[string map {. \\.} $other]_\[0-9\]+\$" $net]} {error "reschain: end net $net clashes with the inner nodes of chain $other"}
+                set suffix [string range $net [string length $other] end]
+                if {[string equal -length [string length $other] $other $net] && [regexp {^_[0-9]+$} $suffix]} {
+                    error "reschain: end net $net clashes with the inner nodes of chain $other"
+                }
             }
         }
     }
@@ -102,15 +105,13 @@ proc eu::reschain {cell l strips chains bulk} {
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 strips {*}$params
     select clear
 
-    # Heads to their bars and links
-    proc head_y {side y_poly y_top} {
-        return [expr {$side eq "bottom" ? $y_poly + 1.0 : $y_top - 1.0}]
-    }
+    # Heads to their bars and links, from the middle of each head's metal1
+    set head_y [dict create bottom [expr {$y_poly + 1.0}] top [expr {$y_top - 1.0}]]
     foreach head $heads {
         lassign $head k side net
         set x [lindex $xs $k]
         set yt [dict get $track bar $side $net]
-        rect m1 [expr {$x - 0.125}] [head_y $side $y_poly $y_top] [expr {$x + 0.125}] $yt
+        rect m1 [expr {$x - 0.125}] [dict get $head_y $side] [expr {$x + 0.125}] $yt
         via1 $x $yt
     }
     foreach link $links {
@@ -118,7 +119,7 @@ proc eu::reschain {cell l strips chains bulk} {
         set yt [dict get $track link $side $name]
         foreach k [list $k0 $k1] {
             set x [lindex $xs $k]
-            rect m1 [expr {$x - 0.125}] [head_y $side $y_poly $y_top] [expr {$x + 0.125}] $yt
+            rect m1 [expr {$x - 0.125}] [dict get $head_y $side] [expr {$x + 0.125}] $yt
             via1 $x $yt
         }
         rect m2 [lindex $xs $k0] [expr {$yt - 0.16}] [lindex $xs $k1] [expr {$yt + 0.16}]

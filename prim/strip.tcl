@@ -211,13 +211,16 @@ proc eu::label_bars {bars {skip {}}} {
 }
 
 # Join the bars of each net that has bars in more than one row with a metal3 spine,
-# the spines side by side from x at the given pitch. Returns net to spine x.
-proc eu::spines {bars skip x {pitch 0.8}} {
-    set placed [dict create]
+# the spines side by side at the given pitch about x = centre. Returns net to spine x.
+proc eu::spines {bars skip centre {pitch 0.8}} {
+    set joined {}
     dict for {net list} $bars {
-        if {$net in $skip} continue
         set ys [lsort -unique -real [lmap bar $list {lindex $bar 0}]]
-        if {[llength $ys] < 2} continue
+        if {$net ni $skip && [llength $ys] > 1} {lappend joined $net $ys}
+    }
+    set x [expr {$centre - ([llength $joined] / 2 - 1) * $pitch / 2.0}]
+    set placed [dict create]
+    foreach {net ys} $joined {
         rect m3 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
         foreach y $ys {via2 $x $y}
         dict set placed $net $x
@@ -275,19 +278,10 @@ proc eu::rows {cell kind rowlist bulk {spine 1}} {
         set y [dict get $row y_end]
     }
     set result [close_ring $kind $rows $bulk]
-    if {!$spine} {
-        write_cell $cell [dict get $result bars] $bulk
-        return $result
+    if {$spine} {
+        dict set result spines [spines [dict get $result bars] [list $bulk] [expr {[dict get $result width] / 2.0}]]
     }
-
-    set bars [dict get $result bars]
-    set count 0
-    dict for {net list} $bars {
-        if {$net ne $bulk && [llength [lsort -unique -real [lmap bar $list {lindex $bar 0}]]] > 1} {incr count}
-    }
-    set x [expr {round(([dict get $result width] / 2.0 - ($count - 1) * 0.4) * 200) / 200.0}]
-    dict set result spines [spines $bars [list $bulk] $x]
-    write_cell $cell $bars $bulk
+    write_cell $cell [dict get $result bars] $bulk
     return $result
 }
 

@@ -16,8 +16,11 @@ ISO_NETS = "{sa vdd da x ga g bulka wa sb vdd db y gb g bulkb wb}"
 # A strip must be drawn into a loaded cell
 STRIP = "load t -silent; eu::strip"
 
+# One empty group with one bar of net x, stacked into a cell of its own
+STACK = "load s_a -silent; load t -silent; eu::stack s {a {bars {x {{1 0 2}}} width 2 height 2}} {}"
+
 # Cells the calls draw, deleted before each call so that none sees another's drawing
-CELLS = "a b c g i m r t"
+CELLS = "a b c g i m r t s s_a"
 
 
 def generate(tmp_path, calls):
@@ -136,6 +139,10 @@ REFUSED = [
     ("eu::guardring g ptap Inf 0.84 vss", "guardring: inner width 'Inf' is no number"),
     ("eu::guardring g ptap 0.84 0.84 {}", "guardring: the ring's net has no name"),
     ("eu::reschain r 0.5 {a a a} {a {p a_1}} vss", "end net a_1 clashes with the inner nodes of chain a"),
+
+    # trunks
+    (f"{STACK}; eu::trunks 1 {{}} {{y}} {{}}", "trunks: net x has bars but no trunk"),
+    (f"{STACK}; eu::trunks 1 {{}} {{x}} {{x p}}", "trunks: port p has no trunk"),
 ]
 
 ACCEPTED = [
@@ -169,6 +176,9 @@ ACCEPTED = [
     # guardring
     "eu::guardring g ptap 0.84 0.84 vss",
     "eu::guardring g ntap 0.84 0.84 vdd 0.34",
+
+    # trunks
+    f"{STACK}; eu::trunks 1 {{}} {{x}} {{x}}",
 ]
 
 # A diode-connected A must leave B its own drain
