@@ -4,11 +4,11 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= python3
 
-.PHONY: all views netlist layout signoff test sizes clean coupler-crossing layout-probe
+.PHONY: all views netlist layout merged signoff test sizes clean coupler-crossing layout-probe
 
 all: views signoff
 
-views: netlist layout
+views: netlist layout merged
 
 CELLS := trim_dac ed_core ed_bias wurx_detector
 
@@ -50,6 +50,19 @@ build/gds/%.gds: design/%.tcl design/layout_setup.tcl design/sizes.tcl $(wildcar
 	cd build/mag/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../design/$*.tcl </dev/null > ../../magic_$*.log 2>&1 || { tail -20 ../../magic_$*.log; exit 1; }
 	test -s $@
 
+# Extract every cell with Magic through signoff. -D merged= takes the project's own netlists
+# out of the configuration, because they are made from these.
+build/extracted/done: $(LAYOUTS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spice)
+	rm -f $@
+	signoff extract -D merged= signoff/detector.toml $(LAYOUTS)
+	touch $@
+
+# Join parallel fingers into one instance each, which the benches simulate 4 to 6 times faster
+merged: $(LAYOUTS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/extracted/done scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
 signoff: views
 	signoff run signoff/detector.toml
 
@@ -84,9 +97,8 @@ coupler-crossing: build/netlist/wurx_detector.spice
 	grep -E '^(level_|ratio_|c[1q]_ff)' build/probe/coupler_ss_cold.log
 
 # Run the cout, gain, bandwidth and quad_node decks at tt with the schematic core and bias, then
-# with both extracted. The bias is swapped along with the core, because the layout
+# with both extracted (Magic's own extraction, fingers apart). The bias is swapped along with the core, because the layout
 # draws the nMOS mirror units as two narrower fingers, and the ratios hold only when the
 # reference and its copies are drawn alike.
-layout-probe: build/netlist/wurx_detector.spice build/gds/ed_core.gds build/gds/ed_bias.gds
-	signoff extract signoff/detector.toml ed_core ed_bias
+layout-probe: build/netlist/wurx_detector.spice build/extracted/done
 	sh scripts/layout_probe.sh $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice

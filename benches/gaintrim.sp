@@ -33,7 +33,10 @@ cload_n out_n 0 50f
 set num_threads=1
 
 * Sweep all 64 codes in one DC run and pick the one with the smallest offset;
-* the sample's mismatch stays fixed
+* the sample's mismatch stays fixed. The tolerances are tightened for the sweep only,
+* because each point starts from the last one and the merged extraction otherwise
+* settles up to 2 mV off the line at mid-scale.
+option reltol=1e-5 vntol=1e-8
 dc vcode 0 63 1
 let offset = abs(v(out_p) - v(out_n))
 let best_code = 0
@@ -45,7 +48,8 @@ while k < 64
   let k = k + 1
 end
 
-* Set the best code and repeat the gain measurement there
+* Set the best code and repeat the gain measurement there, at the default tolerances
+option reltol=1e-3 vntol=1e-6
 alter vcode dc = best_code
 print best_code
 op

@@ -1,0 +1,4 @@
+* a transistor with a width that is no number
+.subckt cell a b g vss
+X0 a g b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=wide l=0.5
+.ends cell
