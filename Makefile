@@ -66,9 +66,11 @@ build/merged/%.spice: build/extracted/done scripts/merge_fingers.py
 signoff: views
 	signoff run signoff/detector.toml
 
-# Time each step, so that a growing one is seen before it breaks the CI budget
+# Time each step, so that a growing one is seen before it breaks the CI budget.
+# The unit tests run one file a worker, so a module's shared Magic or xschem runs happen once.
+TEST_WORKERS ?= $(shell nproc)
 test:
-	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit 1; echo "== unit tests took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile tests || exit 1; echo "== unit tests took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) views || exit 1; echo "== build took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) signoff || exit 1; echo "== signoff run took $$(( $$(date +%s) - start )) s"
 

@@ -19,12 +19,12 @@ vtrim5 trim5 0 0
 
 xdac vdd_dac 0 en trim0 trim1 trim2 trim3 trim4 trim5 iref bulk_p bulk_n trim_dac
 
-* Load the wells with the detector's pMOS loads
-* The gate sits 1.25 V below vdd because each load needs about that to carry 8 uA.
-vload_gate load_gate 0 {vdd-1.25}
+* Load the wells with the detector's pMOS loads (M8 on bulk_p, M7 on bulk_n)
+* The gate sits 1.26 V below vdd, the level of plg in the slice at tt, where each load carries about 15 uA.
+vload_gate load_gate 0 {vdd-1.26}
 vload_drain load_drain 0 {2*vdd/3}
-xload_p load_drain load_gate vdd bulk_p sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=2 m=2
-xload_n load_drain load_gate vdd bulk_n sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=2 m=2
+xload_p load_drain load_gate vdd bulk_p sky130_fd_pr__pfet_01v8 L=4 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 mult=1 m=1
+xload_n load_drain load_gate vdd bulk_n sky130_fd_pr__pfet_01v8 L=4 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 mult=1 m=1
 
 .control
 set num_threads=1

@@ -242,5 +242,9 @@ give the figures of the extracted slice in the sign-off run on commit 63a76b1.
        trim bench stops when a rising code raises it.
      - The own fault ``outputs_swapped``, which swaps the outputs in the
        schematic and the layout and must fail ``spec:conv_gain``.
-     - met: the fault reads -200 dB at every corner (sign-off runs on
-       commits e7b9b3a and 63a76b1)
+     - in the design: the gain benches fail on the wrong sense with
+       -200 dB, and the trim bench stops on it. The fault reads -200 dB at
+       every corner (sign-off run on commit 867f973), but signoff cannot
+       count it as caught while ``spec:conv_gain`` fails without it, so it
+       stands as the pending row ``detector:faults:outputs_swapped`` until
+       that row passes

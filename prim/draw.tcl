@@ -2,7 +2,9 @@
 namespace eval eu {
     variable grid 200
     variable spice_lines {}
-    variable spice_dir .
+    # Keep a generator called by hand from writing beside the sources. The path is relative to
+    # the folder Magic runs in, and design/layout_setup.tcl points it at the project's build/spice.
+    variable spice_dir [file join build spice]
     variable bar_pitch 0.6
     variable light {}
     variable strapped {}

@@ -55,8 +55,9 @@ def outcomes(tmp_path_factory):
     """Every draw of this file, each Magic run in a folder of its own, as many at once as there are cores."""
     jobs = [(cell, changes) for cell, changes, _ in REFUSED] + [(cell, {}) for cell in DRAWN]
     folders = [tmp_path_factory.mktemp(cell) for cell, _ in jobs]
-    print(f"drawing {len(jobs)} layouts, {os.cpu_count()} at a time")
-    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+    cores = len(os.sched_getaffinity(0))
+    print(f"drawing {len(jobs)} layouts, {cores} at a time")
+    with ThreadPoolExecutor(max_workers=cores) as pool:
         outputs = list(pool.map(lambda job: draw(job[1], *job[0]), zip(jobs, folders)))
     return {repr(job): (folder, output) for job, folder, output in zip(jobs, folders, outputs)}
 

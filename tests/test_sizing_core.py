@@ -1,8 +1,10 @@
 """Core and bias sizing script"""
 
 import math
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -30,14 +32,47 @@ def budget():
 
 # Budget file
 
-def test_budget_loads():
+def test_budget_reads_back_as_written():
+    raw = tomllib.loads(BUDGET.read_text())
     loaded = budget()
-    assert loaded["design"]["tail_ua"] == 270.0
-    assert loaded["fixed"]["core_m1_w"] == 80
-    assert loaded["fixed"]["bias_pref_m"] == 2
-    assert loaded["roles"] == {"nominal": "tt", "gain": "ss_hot"}
+    for table in ("design", "fixed"):
+        print(f"comparing [{table}] with the file")
+        assert loaded[table] == {key: entry["value"] for key, entry in raw[table].items()}
+        assert loaded[f"{table}_reasons"] == {key: entry["reason"].strip() for key, entry in raw[table].items()}
+    assert loaded["roles"] == {role: raw["corners"][role] for role in size_core.ROLE_SCHEMA}
     assert set(loaded["fixed"]) | size_core.DERIVED == set(size_core.SIZE_ORDER)
-    assert all(reason for reason in loaded["fixed_reasons"].values())
+
+
+@pytest.mark.parametrize("table, key", [("design", "tail_ua"), ("fixed", "core_load_w"), ("fixed", "core_load_nf")])
+def test_budget_edit_reaches_the_loader(tmp_path, table, key):
+    before = budget()
+    old = before[table][key]
+    new = old * 2
+    entry = re.compile(rf"^({key} = {{ value = )([^,]+),", re.MULTILINE)
+    text = BUDGET.read_text()
+    assert len(entry.findall(text)) == 1
+    path = tmp_path / "budget.toml"
+    path.write_text(entry.sub(lambda match: f"{match.group(1)}{new!r},", text))
+
+    print(f"loading a copy with {table}.{key} changed from {old!r} to {new!r}")
+    after = size_core.load_budget(path, CORNERS)
+    assert after[table][key] == new
+    assert type(after[table][key]) is type(old)
+    after[table][key] = old
+    assert after[table] == before[table]
+
+
+def test_budget_role_edit_reaches_the_loader(tmp_path):
+    before = budget()
+    other = next(corner for corner in CORNERS if corner not in before["roles"].values())
+    text = BUDGET.read_text()
+    line = f'gain = "{before["roles"]["gain"]}"'
+    assert text.count(line) == 1
+    path = tmp_path / "budget.toml"
+    path.write_text(text.replace(line, f'gain = "{other}"'))
+
+    print(f"loading a copy with the gain corner moved to {other}")
+    assert size_core.load_budget(path, CORNERS)["roles"] == dict(before["roles"], gain=other)
 
 
 def test_netlist_uses_exactly_the_core_sizes():

@@ -7,12 +7,18 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/slice_layout"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 CELLS = ("ed_core", "ed_bias", "trim_dac")
+SLICE = "wurx_detector"
+
+# Labels of the slice's own cell: its ports and three nets that only join its cells
+PORTS = tuple("vdd vss rf_p rf_n en trim0 trim1 trim2 trim3 trim4 trim5 ibias out_p out_n".split())
+LABELS = PORTS + ("bulk_p", "bulk_n", "cm")
 
 
 def magic(script, cwd):
@@ -175,8 +181,72 @@ def test_slice_refuses(runs, name):
     assert not (folder / "build/gds/wurx_detector.gds").exists()
 
 
-def test_slice_drawn(runs):
+# Slice labels, read from the GDS with KLayout
+def label_shapes(layout, name=None):
+    """(layer index, text shape) of every label in the slice's own cell, leaving out its instances."""
+    top = layout.cell(SLICE)
+    if top is None:
+        raise ValueError(f"the layout holds no cell {SLICE}")
+    return [(index, shape) for index in layout.layer_indexes()
+            for shape in top.shapes(index).each(kdb.Shapes.STexts)
+            if name is None or shape.text_string == name]
+
+
+def missing_labels(gds):
+    """The slice labels that the GDS file lacks. KLayout raises on a file that is missing or garbled."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    found = {shape.text_string for _, shape in label_shapes(layout)}
+    return [name for name in LABELS if name not in found]
+
+
+@pytest.fixture(scope="module")
+def slice_gds(runs):
+    folder, output = runs["good"]
+    gds = folder / "build/gds/wurx_detector.gds"
+    assert gds.is_file() and gds.stat().st_size > 0, output[-2000:]
+    return gds
+
+
+def test_slice_drawn(runs, slice_gds):
     print("slice from the built cells")
     folder, output = runs["good"]
-    assert (folder / "build/gds/wurx_detector.gds").stat().st_size > 0, output[-2000:]
     assert re.search(r"wurx_detector: -?\d+ -?\d+ -?\d+ -?\d+", output), output[-2000:]
+    print(f"reading the labels of {slice_gds.name}")
+    assert missing_labels(slice_gds) == []
+
+
+@pytest.mark.parametrize("name", LABELS)
+def test_slice_label_dropped(slice_gds, tmp_path, name):
+    print(f"slice without its {name} label")
+    layout = kdb.Layout()
+    layout.read(str(slice_gds))
+    texts = label_shapes(layout, name)
+    assert texts, f"{slice_gds} has no {name} label to drop"
+    for index, shape in texts:
+        layout.cell(SLICE).shapes(index).erase(shape)
+    copy = tmp_path / "wurx_detector.gds"
+    layout.write(str(copy))
+    assert missing_labels(copy) == [name]
+
+
+def truncated(gds, folder):
+    copy = folder / "truncated.gds"
+    copy.write_bytes(gds.read_bytes()[:4096])
+    return copy
+
+
+UNREADABLE = {
+    "missing": (lambda gds, folder: folder / "no_such.gds", RuntimeError, "Unable to open file"),
+    "truncated": (truncated, RuntimeError, "end-of-file"),
+    "not_a_layout": (lambda gds, folder: CASES / "not_a_layout.txt", RuntimeError, "unknown format"),
+    "other_cell": (lambda gds, folder: gds.parent / "ed_core.gds", ValueError, "no cell wurx_detector"),
+}
+
+
+@pytest.mark.parametrize("name", UNREADABLE)
+def test_slice_labels_unreadable(slice_gds, tmp_path, name):
+    print(f"reading the labels of the {name} case")
+    make, error, words = UNREADABLE[name]
+    with pytest.raises(error, match=words):
+        missing_labels(make(slice_gds, tmp_path))

@@ -8,6 +8,20 @@ You need a machine with the SKY130 PDK in `$PDK_ROOT` (the `sky130A` variant), M
 
     python3 -m pip install -r requirements.txt
 
+CI runs on this machine with these versions:
+
+| tool | version |
+|---|---|
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| xschem | 3.4.7 |
+| ngspice | ngspice-45 |
+| KLayout | 0.30.8 |
+| Python | 3.11.7 |
+| SKY130 PDK | `sky130A` from open_pdks 1.0.493 (commit 3e0e31d), `sky130_fd_pr` at commit afc63d2 |
+
+The tools report their own versions, and the PDK's are listed in `$PDK_ROOT/sky130A/.config/nodeinfo.json`.
+
 Two commands do the rest:
 
 | command | what it does |
@@ -15,7 +29,7 @@ Two commands do the rest:
 | `make` | builds every view from source in `build/` and signs it off with `signoff run signoff/detector.toml` |
 | `make test` | runs the unit tests, then the same build and sign-off, and prints each step's wall time |
 
-Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, view and fault that is not built or not met yet. CI runs `.ci/run`, which installs the packages, prints `signoff/pending` and calls `make test`.
+Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, view and fault that is not built or not met yet. `signoff run` exits 0 on `SIGNOFF OPEN`, so `make`, `make test` and CI pass while pending rows remain. CI runs `.ci/run`, which installs the packages, prints `signoff/pending` and calls `make test`.
 
 ## Folders
 
@@ -25,7 +39,7 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 | `design/` | xschem schematics and symbols of `trim_dac`, `ed_core`, `ed_bias` and `wurx_detector`, the layout scripts of the three cells and the sizes file `sizes.tcl` |
 | `sizing/` | the sizing scripts of the DAC and of the core and bias, with their budgets |
 | `benches/` | ngspice testbenches and their post scripts |
-| `scripts/` | the schematic size check, the drawing script of the core schematics, the junction estimate of the schematic netlists, the layout probe, the wiring sum of an extracted net and the branch currents of the schematic and extracted slice |
+| `scripts/` | the schematic size check, the drawing script of the core schematics, the junction estimate of the schematic netlists, the layout probe, the wiring sum of an extracted net, the branch currents of the schematic and extracted slice, and the finger merge of the extracted netlists (`merge_fingers.py`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | unit tests, their inputs in `cases/` and the planted faults in `faults/` |
@@ -42,6 +56,6 @@ While you design, `signoff sim signoff/detector.toml dac --corner tt` runs one b
 
 ## Layout
 
-`make views` runs each cell's layout script (`design/trim_dac.tcl`, `design/ed_core.tcl`, `design/ed_bias.tcl`) in Magic, each in an empty folder of its own under `build/mag/`, and writes the GDS to `build/gds/`, together with a list of the metal that each cell offers the slice for landing (`build/gds/CELL.wires`). `design/wurx_detector.tcl` then places the three cells and joins them (`doc/wurx_detector.md`, section Floorplan). The scripts read `design/sizes.tcl` and refuse sizes their floorplans cannot draw. Never edit a layout by hand. Change the sizes or the script, then run `make views` again. `doc/core_layout.md` explains how the core and bias are put together.
+`make views` runs each cell's layout script (`design/trim_dac.tcl`, `design/ed_core.tcl`, `design/ed_bias.tcl`) in Magic, each in an empty folder of its own under `build/mag/`, and writes the GDS to `build/gds/`, together with a list of the metal that each cell offers the slice for landing (`build/gds/CELL.wires`). `design/wurx_detector.tcl` then places the three cells and joins them (`doc/wurx_detector.md`, section Floorplan). After that, `make views` extracts every cell with `signoff extract -D merged= signoff/detector.toml` into `build/extracted/`, and `scripts/merge_fingers.py` joins the parallel fingers of each extraction into one instance in `build/merged/`. The sign-off run simulates these merged netlists (`extracted = "$merged"` in the `[library]` table of `signoff/detector.toml`). The `-D merged=` empties that variable for the extraction, so that `signoff extract` writes Magic's own netlists instead of reading the merged ones that are made from them. The scripts read `design/sizes.tcl` and refuse sizes their floorplans cannot draw. Never edit a layout by hand. Change the sizes or the script, then run `make views` again. `doc/core_layout.md` explains how the core and bias are put together.
 
-`make layout-probe` extracts `ed_core` and `ed_bias` with `signoff extract` and runs the `cout`, `gain`, `bandwidth` and `quad_node` decks at `tt`, first with the schematic core and bias in the slice netlist and then with both extracted. It takes about five minutes. `python3 scripts/net_caps.py build/extracted/ed_core.spice out_p out_n` lists the wiring capacitance of nets in an extracted netlist, largest neighbour first.
+`make layout-probe` reads the extraction of `ed_core` and `ed_bias` that `make views` writes to `build/extracted/` (Magic's own, fingers apart) and runs the `cout`, `gain`, `bandwidth` and `quad_node` decks at `tt`, first with the schematic core and bias in the slice netlist and then with both extracted. `python3 scripts/net_caps.py build/extracted/ed_core.spice out_p out_n` lists the wiring capacitance of nets in an extracted netlist, largest neighbour first.

@@ -4,7 +4,7 @@ The `cm` bench holds the output common-mode loop of the slice, which no differen
 
 ## How the loop is broken
 
-The script copies the slice netlist and looks, through the hierarchy of `wurx_detector`, for every transistor whose gate is on the top cell's net `cm`. It moves those gates to a new net `cm_loop_gate`, adds that net as a port to each cell above it, and brings `cm` and `cm_loop_gate` out of the top cell, which is renamed `wurx_detector_open`. The schematic netlist has one such device (`XMA`), and an extracted netlist has its fingers (four of 1 um in the extracted `ed_core`). Fingers count as one device when they share the model, the pair of drain and source nets, the bulk and the length. The script stops with an error when it finds no such transistor, more than one device, or a cell on the path that is placed more than once, so that a changed netlist is not measured at the wrong place. `benches/cm_netlist.py` holds this step.
+The script copies the slice netlist and looks, through the hierarchy of `wurx_detector`, for every transistor whose gate is on the top cell's net `cm`. It moves those gates to a new net `cm_loop_gate`, adds that net as a port to each cell above it, and brings `cm` and `cm_loop_gate` out of the top cell, which is renamed `wurx_detector_open`. The schematic netlist has one such device (`XMA`), and an extracted netlist has its fingers (four of 1 um in Magic's extraction of `ed_core`, which `scripts/merge_fingers.py` joins into one instance with `m=4`). Fingers count as one device when they share the model, the pair of drain and source nets, the bulk and the length. The script stops with an error when it finds no such transistor, more than one device, or a cell on the path that is placed more than once, so that a changed netlist is not measured at the wrong place. `benches/cm_netlist.py` holds this step.
 
 `benches/cm_loop.sp` closes the loop again through a probe. The voltage source `vprobe` lies between `cm` and `cm_loop_gate`, and the current source `iprobe` feeds `cm`. Both have 0 V and 0 A at DC, so the operating point is that of the closed loop.
 
@@ -98,7 +98,7 @@ The trim bench at `fs` reads a largest step of 6.47 mV on this design, against 5
 
 ### Layout
 
-The layout does not follow yet. `RDEG` shrinks to three 10 um strips, which `design/ed_core.tcl` draws from the sizes file. `CFP`, `CFN` and `CDG` must be added to the layout, and until then LVS of `ed_core` fails. `CFP` and `CFN` can share one n-well on `cm`, placed on the axis next to the `cm` ends of `RCMP` and `RCMN`, with their gates wired to `out_p` and `out_n` over equal, short runs. Their well and wiring add to the capacitance of `cm` and of the outputs. `CDG` takes its own n-well on `csa`, beside `RDEG`. Every new well takes an n-tap ring. The extracted slice has to be rerun on the `cm` and bandwidth benches, because the layout draws `Rcm` as strips, which spreads its body capacitance along the resistor and moves the sense pole, and because the extracted bandwidth was already 4.06 MHz at `tt` before the 9 fF of `CFP` and `CFN`.
+`design/ed_core.tcl` draws the compensation from the sizes file. `RDEG` is three 10 um strips with a dummy at each end. `CFP` and `CFN` share one n-well on `cm`, placed between the load pair and `Rcm`, and `CDG` has its own n-well on `csa` above `RDEG`. Each well sits inside its own n-tap ring. Their wells and wiring add to the capacitance of `cm` and of the outputs. In the sign-off run at commit 867f973, `ed_core` passed DRC, LVS and extraction, and the `cm` and `bandwidth` benches ran on the extracted slice at every corner. The phase margin and the level held there, while the common mode settled too slowly at `ss_hot` (Detector slice note, section Results).
 
 ## Phase margin and overshoot at `tt`
 

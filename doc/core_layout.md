@@ -27,24 +27,26 @@ Matched devices follow the architecture's plan (Eupane architecture, Layout). Th
 
 Each generator refuses a size outside the kit's rules or its own plan with a message that names the size (`tests/test_generators.py`), and writes its SPICE subcircuit to `build/spice/`. Pairs and mirrors need L of at least 0.25 um, because shorter fingers put their gate contacts closer than the poly spacing. The switches at L = 0.15 um are therefore drawn as separate fingers. A group built with its spines left out (the last argument 0) relies on the cell's trunks to join its rows, so its own SPICE file then holds only when the trunks are there. The layout scripts refuse sizes that their floorplans cannot draw (`tests/test_layout_plans.py`).
 
-The layout differs from the schematic in the finger count of some devices, which LVS accepts after it merges parallel fingers. The quad is drawn as four fingers of 7.25 um against the schematic's two of 14.5 um. The nMOS mirror units, the CMFB pair and the bleed control units are drawn as two fingers of half the unit width. The pMOS units on `pbias` (`MPR`, `MP1` and `MP2` in the bias, `MBA` and `MBB` in the core) are single fingers at the schematic's width of 2 um, because `MPD` copies `pbias` at a size of its own (section Finger width and mirror ratios). A unit drawn in narrower fingers carries another current at the same gate voltage, so the core and the bias must be simulated both extracted or both from the schematic. In a hand run of the `cout` deck on the working tree before commit f317fc7, an extracted core with the schematic bias cut the supply current from 317 uA to 291 uA and drove the output common mode to 1.78 V.
+The layout differs from the schematic in the finger count of some devices, which LVS accepts after it merges parallel fingers. The quad is drawn as four fingers of 7.25 um against the schematic's two of 14.5 um. The nMOS mirror units, the CMFB pair and the bleed control units are drawn as two fingers of half the unit width. The pMOS units on `pbias` (`MPR`, `MP1` and `MP2` in the bias, `MBA` and `MBB` in the core) are single fingers at the schematic's width of 2 um, because `MPD` copies `pbias` at a size of its own (section Finger width and mirror ratios). A unit drawn in narrower fingers carries another current at the same gate voltage, so the core and the bias must be simulated both extracted or both from the schematic. An extracted core with the schematic bias once cut the supply current from 317 uA to 291 uA and drove the output common mode to 1.78 V. That was a hand run of the `cout` deck on a layout that was never committed, drawn before commit f317fc7, and the run is not recorded otherwise.
 
 ## Floorplan
 
-Groups of `ed_core`, bottom to top (sizes as printed by `make views` at commit e38a985):
+Groups of `ed_core`, bottom to top (sizes as printed by Magic's run of `design/ed_core.tcl` at commit 49b738f):
 
 | group | devices | width by height (um) |
 |---|---|---|
 | tail | `MT` (54 units), `MTA`, `MTB` (2 units each), in rows of 10 units | 52.5 by 51.0 |
 | switch | `MTS`, `MCSA`, `MCSB` | 5.6 by 15.8 |
 | cmfb | `MA`, `MB`, common-centroid ABBA | 17.3 by 8.0 |
-| rdeg | `RDEG` in five 10 um strips | 8.0 by 19.6 |
+| rdeg | `RDEG` in three 10 um strips, with a dummy at each end | 6.3 by 19.6 |
+| cdg | `CDG` in its own n-well on `csa` | 9.5 by 10.4 |
 | bleed | `MBS`, `MBA`, `MBB`, `MCA`, `MCB`, `MD` in one n-well on `vdd` | 27.4 by 27.0 |
 | in | `M1`, `M2`, ABBA four times | 21.6 by 11.4 |
-| quad | `M3` to `M6`, `MSN` | 18.1 by 18.3 |
+| quad | `M3` to `M6`, `MSN` | 18.1 by 17.7 |
 | short | `MSP` in an n-well on `vdd` | 2.6 by 4.5 |
 | load | `M7`, `M8`, each in its own n-well ring | 40.4 by 12.0 |
-| rcm | `RCMP`, `RCMN`, twenty 50 um strips each, interleaved ABBA | 37.1 by 61.4 |
+| cf | `CFP`, `CFN` in one n-well on `cm` | 6.3 by 5.8 |
+| rcm | `RCMP`, `RCMN`, twenty 50 um strips each, interleaved ABBA | 37.1 by 60.8 |
 | rb | `RB1P`, `RB1N`, `RBQP`, `RBQN` | 7.2 by 28.6 |
 | cin | `CP1`, `CN1`, each in its own n-well ring on its gate node | 46.7 by 13.4 |
 | cq | `CPQ`, `CNQ`, likewise | 46.7 by 13.4 |
@@ -97,7 +99,7 @@ Three further points for the slice layout:
 
 - The couplers' n-wells sit on the gate nodes, as the fix of finding R3 asks (Design review findings), so each of `g1p`, `g1n`, `gqp` and `gqn` carries about 50 fF of well to substrate (53.8 fF from `g1p` to `vss`). Turning the capacitors round would put them in inversion, which R3 rules out at the `ss` cold crossing, so the gates keep this load.
 - `na` and `nb` differ by 5 fF of wiring, because the bar order in the input pair and the control row cannot be mirrored.
-- Wider bar spacing (1.0 um against 0.6 um) was tried on the working tree before commit 3fad1ee and gained only 0.1 dB, so the channels keep 0.6 um.
+- Wider bar spacing (1.0 um against 0.6 um) gained only 0.1 dB in hand runs of the probe's gain deck between commits f317fc7 and 3fad1ee, so the channels keep 0.6 um. Those runs used a layout that was never committed.
 
 ## Finger width and mirror ratios
 

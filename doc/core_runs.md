@@ -57,7 +57,7 @@ The sizing script's estimates are a second calculation of the same figures. `mak
 
 ## Run times
 
-One `tt` run of each bench on the schematic, from `signoff sim signoff/detector.toml BENCH --schematic --corner tt --samples 0` on an 8-core machine, with the command's own overhead:
+One `tt` run of each bench on the schematic, from `signoff sim signoff/detector.toml BENCH --schematic --corner tt --samples 0` on the design of commit b61f47f on an 8-core machine, with the command's own overhead. The table first appeared at commit 7f001d5, and its runs are not recorded otherwise.
 
 | bench | wall time (s) |
 |---|---|
@@ -70,4 +70,4 @@ One `tt` run of each bench on the schematic, from `signoff sim signoff/detector.
 | `gaintrim` | 12.1 |
 | `coupler` | 2.0 |
 
-The whole sign-off run took 2 min 52 s on the same machine. The extracted slice will run several times slower per bench, so the bench table of the architecture is timed again once the layout exists.
+The sign-off run at commit dcf72a1 took 2 min 52 s on the same machine. The benches on the extracted slice are timed in the Detector slice note, section Run time.

@@ -6,7 +6,7 @@ The gate bias voltages come from a replica of the core's stack. `MR1` is a copy 
 
 `vref`, the CMFB reference, is two thirds of `vdd` from the divider `RR1`/`RR2`, which `MRS` cuts while `en` is low. `MIN`/`MIP` make `enb` for the core's switches. Every other branch stays on in sleep, so the sleep current includes the two pMOS diodes, the replica stack and the DAC's reference, about 25 uA in all besides the 5 uA of `ibias` (`doc/core_runs.md`).
 
-When `en` rises, the core's 54 tail units leave the triode region and draw their channel charge from `ibias`. Before `CK` was added, the 5 uA diode let `ibias` rise by 33 mV for about 100 ns at `ss_hot` (the hand run named in `doc/core_runs.md`), every mirror followed, and the replica stack, which carries the couplers' 3.2 pF on each of `vb1` and `vb2`, took about 300 ns to recover. `CK` couples the falling `enb` into `ibias` with about the opposite charge, which brings the kick at `ss_hot` down to 12 mV. Its size was chosen from three sizes by simulating the settle testbench, 6 um by 6 um and 8 um by 6 um at every corner and 7 um by 6 um at three.
+When `en` rises, the core's 54 tail units leave the triode region and draw their channel charge from `ibias`. Before `CK` was added, the 5 uA diode let `ibias` rise by 33 mV for about 100 ns at `ss_hot` (the hand run named in Detector core runs on the schematic, section Rows at the five corners), every mirror followed, and the replica stack, which carries the couplers' 3.2 pF on each of `vb1` and `vb2`, took about 300 ns to recover. `CK` couples the falling `enb` into `ibias` with about the opposite charge, which brings the kick at `ss_hot` down to 12 mV in the same hand run. Its size (`bias_kick_w` by `bias_kick_l` in `design/sizes.tcl`) was chosen with the settle testbench from three sizes, 6 um by 6 um, 7 um by 6 um and 8 um by 6 um. The runs of that choice are not recorded.
 
 ## Ports
 

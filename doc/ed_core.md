@@ -2,7 +2,7 @@
 
 `ed_core` is the self-mixing envelope detector of the slice: a double-balanced Gilbert cell whose two ports both take the RF input, so that the output carries the square of the input's envelope. The input pair `M1`/`M2` converts the RF voltage into current, and the quad `M3` to `M6`, in weak inversion, multiplies that current by the same RF voltage. A tone raises `out_p - out_n`. The conversion gain follows the doctoral dissertation on low-power wake-up receivers (Section 3.4.2, Eq. 3.17), `Acv = gm1 Ro / (4 n UT)`, less the losses of the couplers and of the pole at the quad's source nodes.
 
-The RF inputs sit at `vdd` in DC, so every gate is driven through a pfet_01v8 accumulation capacitor (`CP1`, `CN1`, `CPQ`, `CNQ`) and biased through a `res_high_po` resistor from `vb1` (input pair) or `vb2` (quad). The gate of each capacitor is on the RF input, 0.4 V to 0.8 V above its well, so the capacitor stays in accumulation at every corner.
+The RF inputs sit at `vdd` in DC, so every gate is driven through a pfet_01v8 accumulation capacitor (`CP1`, `CN1`, `CPQ`, `CNQ`) and biased through a `res_high_po` resistor from `vb1` (input pair) or `vb2` (quad). The gate of each capacitor is on the RF input, above its well, so the capacitor stays in accumulation. The coupler bench shows this at every corner and at the `ss` cold crossing (Detector core runs on the schematic, section Couplers).
 
 Most of the tail current is bled into the quad's source nodes `na` and `nb` by pMOS sources, so that the quad and the loads carry only about 15 uA per side (15.14 uA per load at `tt` in `make sizes` at commit f6d32e1). Part of the bleeding is fixed (`MBA`, `MBB`) and part is set by the common-mode loop (`MCA`, `MCB`). The loads `M7` and `M8` are fixed pMOS current sources whose gate `plg` comes from a replica in `ed_bias`. The common-mode loop therefore trims the bleeding until the quad carries exactly the load current on each output, which holds the quad current against mismatch of the tail, the pair and the bleeding. Note that this departs from the architecture's plan, in which the loop drove the load gates. With the loads driven, the quad current would be the unregulated difference of the tail and the bleeding.
 

@@ -8,11 +8,13 @@
 |---|---|---|---|
 | `vdd` | supply | 1.8 V (1.62 V to 1.98 V) | supply |
 | `vss` | supply | 0 V | ground and substrate |
-| `rf_p`, `rf_n` | input | DC at `vdd`, RF on top | differential RF input, 401 MHz to 406 MHz, 1 mV to 100 mV peak |
+| `rf_p`, `rf_n` | input | DC at `vdd`, RF on top | differential RF input, 401 MHz to 406 MHz, 1 mV to 100 mV peak (measured up to 10 mV only) |
 | `en` | input | 1.8 V CMOS | high enables the slice, low shorts `out_p` to `out_n` and cuts the tail, bleeding and DAC currents |
 | `trim0` to `trim5` | input | 1.8 V CMOS | DAC code, `trim5` is the MSB, code 32 is the mid-scale |
 | `ibias` | input | 5 uA into the pin | reference current, sunk by a diode-connected nMOS in `ed_bias` |
 | `out_p`, `out_n` | output | common mode near 2/3 `vdd` | differential baseband output, 50 fF load each |
+
+The input range of 1 mV to 100 mV is the specification's, and nothing above 10 mV has been measured yet. The `curve` bench steps the tone through 1 mV, 3.16 mV and 10 mV only, and the gain curve up to 100 mV waits for its characterisation run (`characterisation:gain_curve` in `signoff/pending`).
 
 Polarity: a tone raises `out_p - out_n`. A rising code raises `V(bulk_p) - V(bulk_n)` and so lowers `out_p - out_n`. The gain benches print a gain of -200 dB when a tone lowers the output, so that a swapped connection fails the gain rows with a figure. The trim bench stops with an error when a rising code raises the output.
 
@@ -97,7 +99,7 @@ Each quad side carries the tail current of its input device less the fixed and t
 | least sample (uA) | 12.49 | 10.42 |
 | mean less four sigma (uA) | 8.9 | 8.4 |
 
-The figures come from `signoff sim signoff/quad_probe.toml quad_current --schematic --corner tt --samples 40` on commit 2681afd, whose core is the one of this note apart from the loop compensation, which carries no DC current. Both sides keep more than 7.5 uA at four sigma, so the budget holds. As a second simulation, `scripts/branch_currents.py` gives 7.528 uA in each quad device at `tt` without mismatch, 15.06 uA a side, against the 15.03 uA mean of the two sides here. The conversion gain at the trimmed code over the same kind of samples (`conv_gain_mc`) spreads over about 1 dB, so no sample is starved.
+The figures come from `signoff sim signoff/quad_probe.toml quad_current --schematic --corner tt --samples 40` on commit 2681afd, whose core is the one of this note apart from the loop compensation. Its capacitors carry no DC current, but `RDEG` was 50 um at that commit and is 30 um now. The shorter `RDEG` raises the loop's transconductance and moves the common-mode level (Common-mode loop bench note, section Compensation), and no run of the probe on it is recorded. Both sides keep more than 7.5 uA at four sigma, so the budget holds on the core of commit 2681afd. As a second simulation, `scripts/branch_currents.py` gives 7.528 uA in each quad device at `tt` without mismatch, 15.06 uA a side, against the 15.03 uA mean of the two sides here. The conversion gain at the trimmed code over the same kind of samples (`conv_gain_mc`) spreads over about 1 dB, so no sample is starved.
 
 ## Supply current by branch
 
