@@ -99,8 +99,8 @@ coupler-crossing: build/netlist/wurx_detector.spice
 	grep -E '^(level_|ratio_|c[1q]_ff)' build/probe/coupler_ss_cold.log
 
 # Run the cout, gain, bandwidth and quad_node decks at tt with the schematic core and bias, then
-# with both extracted (Magic's own extraction, fingers apart). The bias is swapped along with the core, because the layout
-# draws the nMOS mirror units as two narrower fingers, and the ratios hold only when the
-# reference and its copies are drawn alike.
+# with both extracted (Magic's own extraction, fingers apart). The bias is swapped along with
+# the core, because the layout draws the nMOS mirror units as two narrower fingers, and the
+# ratios hold only when the reference and its copies are drawn alike.
 layout-probe: build/netlist/wurx_detector.spice build/extracted/done
 	sh scripts/layout_probe.sh $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice

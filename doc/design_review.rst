@@ -157,11 +157,13 @@ Findings R1 to R10
        0.1 dB.
      - ``.ci/run`` printing each step's wall time (issue 2), and a recorded
        comparison of the 50 ps and 100 ps ``gain`` runs at ``tt`` (issue 3).
-     - open: 50 ps and 100 ps agree within 0.04 dB at ``tt`` on the
-       extracted slice, and every bench uses 100 ps, but the extracted slice
-       has 631 devices against the plan's 150, and the sign-off run takes
-       203 CPU minutes, so ``.ci/run`` takes longer than 60 minutes on 2
-       cores (Detector slice note, section Run time)
+     - met: 50 ps and 100 ps agree within 0.04 dB at ``tt`` on the
+       extracted slice, and every bench uses 100 ps. The sign-off run
+       simulates the extraction with parallel fingers joined (184 devices
+       against 596), and ``.ci/run`` on a clean clone of commit 4404a09
+       pinned to 2 cores ended in 24 minutes, its sign-off run in 21
+       minutes. The transient still adds up to about 29,000 ns against the
+       plan's 10,000 ns (Detector slice note, section Run time)
 
 Findings R11 to R15
 -------------------

@@ -1,0 +1,3 @@
+* Library with an empty tt section, for runs that must fail before a model is needed
+.lib tt
+.endl tt

@@ -29,7 +29,7 @@ Two commands do the rest:
 | `make` | builds every view from source in `build/` and signs it off with `signoff run signoff/detector.toml` |
 | `make test` | runs the unit tests, then the same build and sign-off, and prints each step's wall time |
 
-Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, view and fault that is not built or not met yet. `signoff run` exits 0 on `SIGNOFF OPEN`, so `make`, `make test` and CI pass while pending rows remain. CI runs `.ci/run`, which installs the packages, prints `signoff/pending` and calls `make test`.
+Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, view and fault that is not built or not met yet. `signoff run` exits 0 on `SIGNOFF OPEN`, so `make`, `make test` and CI pass while pending rows remain. On two cores `.ci/run` takes about 25 minutes, of which the sign-off run takes about 21 (clean clone of commit 4404a09, Detector slice note, section Run time). CI runs `.ci/run`, which installs the packages, prints `signoff/pending` and calls `make test`.
 
 ## Folders
 
@@ -52,7 +52,7 @@ The schematic netlists are LVS netlists without diffusion areas. `make netlist` 
 
 ## Working on a bench
 
-While you design, `signoff sim signoff/detector.toml dac --corner tt` runs one bench on the extracted layout and prints all that it prints, and `--schematic` runs it on the schematic instead. Add `--samples 0` to leave out mismatch. The slice benches are `gain`, `gaintrim`, `bandwidth`, `settle`, `supply`, `trim`, `curve`, `coupler` and `cm`. The `cm` bench is a command that breaks the common-mode loop in a copy of the netlist (`doc/cm_loop.md`). Two probes run outside the sign-off run: `make coupler-crossing` runs the coupler probe at the `ss` cold crossing, and `benches/am_check.sp` is the amplitude-modulated cross-check of the bandwidth (`doc/core_runs.md` says how it was run).
+While you design, `signoff sim signoff/detector.toml dac --corner tt` runs one bench on the extracted layout and prints all that it prints, and `--schematic` runs it on the schematic instead. Add `--samples 0` to leave out mismatch, and `-D merged=` to simulate Magic's own extraction with its fingers apart in place of the merged one. The slice benches are `gain`, `gaintrim`, `bandwidth`, `settle`, `supply`, `trim`, `curve`, `coupler` and `cm`. The `cm` bench is a command that breaks the common-mode loop in a copy of the netlist (`doc/cm_loop.md`). Two probes run outside the sign-off run: `make coupler-crossing` runs the coupler probe at the `ss` cold crossing, and `benches/am_check.sp` is the amplitude-modulated cross-check of the bandwidth (`doc/core_runs.md` says how it was run).
 
 ## Layout
 

@@ -50,7 +50,7 @@ After `en` rises, the differential output settles within 150 ns at every corner 
 
 ## Results
 
-All figures are from `signoff run signoff/detector.toml` on commit 867f973, on the extracted slice (Magic extraction with wiring capacitance, no wire resistance). The run on commit 63a76b1, whose `trim` deck had no shunt, gave the same figures apart from the two trim rows at `tt` (0.28 mV and 5.54 mV). A bold figure misses its limit.
+All figures are from the sign-off run of `.ci/run` on a clean clone of commit 4404a09, on the extracted slice with its parallel fingers joined (Magic extraction with wiring capacitance, no wire resistance, section Merged extraction). The sign-off run on commit fc5453b gave the same figures, apart from the DAC rows, which moved by less than 0.000001 LSB when the `dac` bench took the real loads. A bold figure misses its limit.
 
 | row | figure | `tt` | `ss_hot` | `ff_cold` | `fs` | `sf` | limit |
 |---|---|---|---|---|---|---|---|
@@ -59,8 +59,8 @@ All figures are from `signoff run signoff/detector.toml` on commit 867f973, on t
 | `bandwidth_settling` | the same, own row of the settling budget (MHz) | **4.13** | **4.05** | 4.70 | **4.09** | **4.19** | at least 4.6 |
 | `settling` | differential settling after enable (ns) | 93 | 142 | 121 | 88 | 99 | at most 300 |
 | `supply_current` | current into `vdd` at 1.8 V (uA) | 320.2 | 320.5 | 317.4 | 320.9 | 319.6 | at most 325 |
-| `offset_corners` | offset at the best code, no mismatch (mV) | 0.27 | 0.22 | 0.26 | 0.32 | 0.24 | at most 5 |
-| `offset_step` | largest trim step (mV) | 5.35 | 5.63 | 5.29 | 6.34 | 4.79 | at most 6.5 |
+| `offset_corners` | offset at the best code, no mismatch (mV) | 0.27 | 0.24 | 0.26 | 0.30 | 0.24 | at most 5 |
+| `offset_step` | largest trim step (mV) | 5.35 | 4.64 | 5.29 | 5.88 | 4.84 | at most 6.5 |
 | `dac_dnl_corners` | DAC DNL, no mismatch (LSB) | 0.095 | 0.103 | 0.094 | 0.096 | 0.094 | at most 0.5 |
 | `cm_level` | output common mode (of `vdd`) | 0.675 | 0.631 | 0.707 | 0.685 | 0.664 | 0.61 to 0.72 |
 | `cm_settle_ns` | common-mode settling after enable (ns) | 85 | **120** | 59 | 83 | 92 | at most 100 |
@@ -70,21 +70,21 @@ All figures are from `signoff run signoff/detector.toml` on commit 867f973, on t
 | `square_law` (stretch) | square-law deviation (dB) | 0.16 | 0.13 | 0.20 | | | at most 1 |
 | `band_flatness` (stretch) | gain spread over 401 MHz to 406 MHz (dB) | 0.15 | 0.18 | 0.11 | | | at most 0.5 |
 
-The mismatch rows run 40 samples at `tt`:
+The mismatch rows run 40 samples at `tt`. Each group of merged fingers draws its mismatch once, so these samples are not those of the flat extraction in earlier runs.
 
 | row | figure | least | worst | limit |
 |---|---|---|---|---|
-| `offset` | offset at the best code (mV) | 0.18 | **15.88** (sample 9) | at most 5 |
-| `conv_gain_mc` | gain at the trimmed code (dB) | **19.38** (best, sample 29) | **18.59** (sample 16) | at least 21 |
-| `dac_dnl` | DAC DNL (LSB) | 0.021 | 0.278 (sample 32) | at most 0.5 |
-| `dac_inl` (stretch) | DAC INL (LSB) | 0.016 | 0.139 (sample 32) | at most 0.5 |
+| `offset` | offset at the best code (mV) | 0.16 | **27.67** (sample 5) | at most 5 |
+| `conv_gain_mc` | gain at the trimmed code (dB) | **19.43** (best, sample 28) | **18.77** (sample 7) | at least 21 |
+| `dac_dnl` | DAC DNL (LSB) | 0.015 | 0.249 (sample 8) | at most 0.5 |
+| `dac_inl` (stretch) | DAC INL (LSB) | 0.015 | 0.136 (sample 8) | at most 0.5 |
 
 The slice measures 122.9 um by 329.3 um, 40,467 um2, against the stretch goal of 20,000 um2.
 
 Three of the binding rows are met at every corner after extraction: `bandwidth`, `settling` and `supply_current`. Two are not:
 
 - `conv_gain` misses at four corners. The schematic reads 21.53 dB at `tt` and 18.01 dB at `ss_hot` (`signoff sim --schematic` on the loop compensation, commit 8c7e413), so the schematic itself misses at `ss_hot`, and the wiring of the quad source nodes and of the outputs costs a further 2.4 dB at `tt` and 2.9 dB at `ss_hot`. The signal-net study cut the layout's cost at `tt` from 3.6 dB to this figure, and none of the layout changes it tried went further (Core and bias layout note, section Signal-net study). The remedy lies in the circuit's `gm1 / Cout`.
-- `offset` misses at one sample of 40. The untrimmed offset has a sigma of 75 mV over the samples, against the 42 mV that a trim range of plus or minus 167 mV covers at four sigma. Sample 9 starts at -164 mV with a range of 291 mV, so it stops at code 0 with 15.9 mV. The other 39 trim within 2.9 mV.
+- `offset` misses at one sample of 40. The untrimmed offset has a sigma of 84 mV over the 40 samples, against the 42 mV that a trim range of plus or minus 167 mV covers at four sigma. Sample 5 starts at -223 mV, beyond its range of 375 mV, so it stops at code 0 with 27.7 mV. The other 39 trim within 3 mV. A score of 300 draws of the `trim` bench (`signoff sim signoff/detector.toml trim --corner tt --samples 300` on commit 8190108) found 8 samples outside 5 mV, the worst at 86.4 mV (sample 87), with an untrimmed sigma of 77.9 mV. In 11 of those 300 samples the largest trim step exceeds 6.5 mV, up to 7.10 mV (sample 32), although `offset_step` holds at every corner without mismatch.
 
 The own row `bandwidth_settling` (4.6 MHz, which the settling budget assumed) misses at four corners, and the differential settling still meets its 300 ns with more than 150 ns to spare. The common-mode loop settles within 100 ns except at `ss_hot` (120 ns): at enable the tail turns on before the bleeding and pulls the common mode down to 0.19 V, and the recovery from there takes the time (Common-mode loop bench note).
 
@@ -94,12 +94,12 @@ Each quad side carries the tail current of its input device less the fixed and t
 
 | figure | side `na` | side `nb` |
 |---|---|---|
-| mean over 40 samples (uA) | 15.33 | 14.73 |
+| mean over 40 samples (uA) | 15.33 | 14.74 |
 | sigma (uA) | 1.60 | 1.57 |
-| least sample (uA) | 12.49 | 10.42 |
-| mean less four sigma (uA) | 8.9 | 8.4 |
+| least sample (uA) | 12.51 | 10.43 |
+| mean less four sigma (uA) | 8.9 | 8.5 |
 
-The figures come from `signoff sim signoff/quad_probe.toml quad_current --schematic --corner tt --samples 40` on commit 2681afd, whose core is the one of this note apart from the loop compensation. Its capacitors carry no DC current, but `RDEG` was 50 um at that commit and is 30 um now. The shorter `RDEG` raises the loop's transconductance and moves the common-mode level (Common-mode loop bench note, section Compensation), and no run of the probe on it is recorded. Both sides keep more than 7.5 uA at four sigma, so the budget holds on the core of commit 2681afd. As a second simulation, `scripts/branch_currents.py` gives 7.528 uA in each quad device at `tt` without mismatch, 15.06 uA a side, against the 15.03 uA mean of the two sides here. The conversion gain at the trimmed code over the same kind of samples (`conv_gain_mc`) spreads over about 1 dB, so no sample is starved.
+The figures come from `signoff sim signoff/quad_probe.toml quad_current --schematic --corner tt --samples 40` on commit 4404a09, whose schematics are those of commit 49b738f, with `RDEG` at 30 um and the loop compensation in place. The same probe on commit 2681afd, with `RDEG` at 50 um and no compensation, gave the same means and sigmas within 0.01 uA and a least sample of 10.42 uA. Both sides keep more than 7.5 uA at four sigma, so the budget holds. As a second simulation, `scripts/branch_currents.py` gives 7.528 uA in each quad device at `tt` without mismatch, 15.06 uA a side, against the 15.03 uA mean of the two sides here. The conversion gain at the trimmed code over the same kind of samples (`conv_gain_mc`) spreads over about 1 dB, so no sample is starved.
 
 ## Supply current by branch
 
@@ -120,12 +120,12 @@ The tail `MT` returns 257.7 uA of this to `vss` after extraction (256.9 uA in th
 
 ## Faults
 
-Each fault is a patch in `tests/faults/` that the sign-off run applies to a copy of the project, in the schematic and the layout alike, before it rebuilds the views and runs the one row it must fail. The figures are from the sign-off run on commit 867f973. Each fault fails its row with a printed figure. Only `dac_msb_half` counts as caught, though, because `spec:offset` and `spec:conv_gain` already fail without a fault, and signoff then cannot tell a fault apart. The other three stand in `signoff/pending` until their rows pass.
+Each fault is a patch in `tests/faults/` that the sign-off run applies to a copy of the project, in the schematic and the layout alike, before it rebuilds the views and runs the one row it must fail. The figures are from the sign-off run of `.ci/run` on commit 4404a09. Each fault fails its row with a printed figure. Only `dac_msb_half` counts as caught, though, because `spec:offset` and `spec:conv_gain` already fail without a fault, and signoff then cannot tell a fault apart. The other three stand in `signoff/pending` until their rows pass.
 
 | fault | what the patch does | must fail | figure |
 |---|---|---|---|
-| `dac_msb_half` | halves the width of the MSB's unit devices | `spec:dac_dnl` | 20.7 to 21.2 LSB over the 40 samples |
-| `bulk_trim_open` | opens the wire from the DAC's `bulk_p` to the load well of `out_p` | `spec:offset` | 562 mV to 930 mV over the 40 samples |
+| `dac_msb_half` | halves the width of the MSB's unit devices | `spec:dac_dnl` | 20.7 to 21.1 LSB over the 40 samples |
+| `bulk_trim_open` | opens the wire from the DAC's `bulk_p` to the load well of `out_p` | `spec:offset` | 545 mV to 911 mV over the 40 samples |
 | `out_to_load_gate` | shorts `out_p` to the load gate net `plg` | `spec:conv_gain` | -17.6 dB to 2.4 dB over the 5 corners |
 | `outputs_swapped` | swaps `out_p` and `out_n` at the core's pins | `spec:conv_gain` | -200 dB at every corner |
 
@@ -133,19 +133,58 @@ With the well of `out_p` open, the trim moves only the other load and the offset
 
 ## Run time
 
-Every bench runs one ngspice thread a run with a 100 ps step or coarser. On the extracted slice at `tt` the gain deck reads 17.999 dB with a 50 ps step and 17.957 dB with 100 ps, 0.04 dB apart, and a 200 ps step loses 0.18 dB (hand runs of the sign-off run's gain deck on commit c55ac46). The trim searches sweep all 64 codes in one DC run, starting from a node set at two thirds of `vdd` on both outputs, which spares gmin stepping at most codes. The `trim` deck also puts 1 TOhm from every node to ground: with it the levels at `tt` agree within 1 uV with a run at `reltol=1e-5` and `vntol=1e-8`, while without it they were up to 2.3 mV off the line, and the `bulk_trim_open` fault, whose well floats, runs in 16 s instead of 160 s (hand runs on commit 63a76b1).
+Every bench runs one ngspice thread a run with a 100 ps step or coarser. On the extracted slice at `tt` the gain deck reads 17.999 dB with a 50 ps step and 17.957 dB with 100 ps, 0.04 dB apart, and a 200 ps step loses 0.18 dB (hand runs of the sign-off run's gain deck on commit c55ac46). The trim searches sweep all 64 codes in one DC run, starting from a node set at two thirds of `vdd` on both outputs, which spares gmin stepping at most codes. The `trim` deck also puts 1 TOhm from every node to ground, which lets the `bulk_trim_open` fault, whose well floats, converge.
 
-| bench | analyses | runs in the sign-off run | one run at `tt` (s) |
-|---|---|---|---|
-| `gain` | operating point, 300 ns transient | 5 corners, and 5 more under each of two faults | 61 |
-| `gaintrim` | 64-point DC sweep, operating point, 300 ns transient | 40 samples | 106 |
-| `settle` | 300 ns and 600 ns transients | 5 corners | 163 |
-| `curve` | one 1250 ns transient in five segments | 3 corners | 225 |
-| `cm` | operating point and 600 ns transient, then two AC sweeps and a 300 ns transient at 50 ps on the opened copy | 5 corners | 170 |
-| `trim` | 64-point DC sweep | 5 corners and 40 samples, and 40 samples under a fault | 66 |
-| `dac` | 64 operating points of the DAC alone | 5 corners and 40 samples, and 40 samples under a fault | 2 |
-| `bandwidth` | AC sweep, 10 kHz to 100 MHz | 5 corners | 5 |
-| `supply` | two operating points | 5 corners | 4 |
-| `coupler` | operating point, AC at 405 MHz | 5 corners | 6 |
+| bench | analyses | runs in the sign-off run | one run at `tt`, merged (s) | flat, commit 867f973 (s) |
+|---|---|---|---|---|
+| `gain` | operating point, 300 ns transient | 5 corners, and 5 more under each of two faults | 12 | 61 |
+| `gaintrim` | 64-point DC sweep, operating point, 300 ns transient | 40 samples | 14 | 106 |
+| `settle` | 300 ns and 600 ns transients | 5 corners | 29 | 163 |
+| `curve` | one 1250 ns transient in five segments | 3 corners | 38 | 225 |
+| `cm` | operating point and 600 ns transient, then two AC sweeps and a 300 ns transient at 50 ps on the opened copy | 5 corners | 31 | 170 |
+| `trim` | 64-point DC sweep | 5 corners and 40 samples, and 40 samples under a fault | 3 | 66 |
+| `dac` | 64 operating points of the DAC alone | 5 corners and 40 samples, and 40 samples under a fault | 2 | 2 |
+| `bandwidth` | AC sweep, 10 kHz to 100 MHz | 5 corners | 2 | 5 |
+| `supply` | two operating points | 5 corners | 1 | 4 |
+| `coupler` | operating point, AC at 405 MHz | 5 corners | 2 | 6 |
 
-The times are the wall time of one `signoff sim signoff/detector.toml BENCH --corner tt --samples 0` run on the design of commit 867f973 with its own core, from the deck's start to its last output (the `trim` run alone, the others six at a time). The sign-off run holds about 29,000 ns of transient (the `gaintrim` samples alone 12,000 ns) against the architecture's aim of 10,000 ns, and the extracted slice has 631 devices against the 150 that the budget assumed. The whole sign-off run on commit 867f973 took 70 minutes on six cores and 203 CPU minutes, 42 of them in the fault runs, of which the 40 faulted `trim` samples run one at a time. `.ci/run` therefore cannot end within 60 minutes on two cores. On a clean clone pinned to two cores, its unit tests took 138 s and its build 29 s.
+The merged times are from the deck's start to its last output in one `signoff sim -j 1 signoff/detector.toml BENCH --corner tt --samples 0` run a bench on commit 4404a09, five benches at a time on eight cores. `signoff sim` added 5 s to 12 s to each of these runs, for reading and comparing the netlists. The flat times are the table of the earlier run on commit 867f973 (the `trim` run alone, the others six at a time). The `trim` sweep at `ff_cold` and some mismatch samples took 25 s to 37 s in the sign-off runs. Hand runs of the `ff_cold` deck of the run on commit fc5453b took 33 s to 39 s at the default and the tight tolerances alike, so the tolerances are not what costs the time there.
+
+`.ci/run` on a clean clone of commit 4404a09 with an empty HOME, pinned to two cores (`taskset -c 0,1`), ended green with SIGNOFF OPEN in 24 min 5 s and 42.4 CPU minutes:
+
+| step | wall time | budget on 2 cores |
+|---|---|---|
+| installs | 8 s | 3 min |
+| unit tests (758, two workers) | 121 s | 2 min |
+| build, with extraction and merge | 44 s | 3 min |
+| sign-off run, spec phase | 822 s | |
+| sign-off run, faults | 448 s | |
+| sign-off run in all | 1272 s | 35 min |
+
+The sign-off run on commit fc5453b took 13 min 43 s on six cores and 41.4 CPU minutes, against 203 CPU minutes for the flat extraction on commit 867f973. The faulted `trim` samples of `bulk_trim_open` still run one at a time and take most of the fault phase. The sign-off run holds about 29,000 ns of transient, against the architecture's aim of 10,000 ns, and the merged slice has 184 devices against the 150 that the budget assumed.
+
+### Merged extraction
+
+The sign-off run simulates each cell's extraction with its parallel fingers joined. `make views` extracts every cell with `signoff extract` into `build/extracted/`, and `scripts/merge_fingers.py` writes `build/merged/`. The script joins the lines of one model, W and L that share the gate, the bulk and the pair of channel nets (in either order) into one instance with `mult=N m=N`, as the schematic netlists write it. The junction area and perimeter of each channel net are summed over the fingers and split over the `N` units, so every net keeps its total junction. A finger whose drain and source sit on one net gives half of it to each end. Resistor strips of one model and length on the same pair of ends and body are joined the same way. Magic's own `ext2spice merge` is not used, because it keeps the first finger's junction areas and multiplies them by the count, which misplaces junction where the fingers of a group have different neighbours.
+
+| cell | devices extracted | devices after merging |
+|---|---|---|
+| `trim_dac` | 181 | 46 |
+| `ed_core` | 350 | 85 |
+| `ed_bias` | 65 | 55 |
+| `wurx_detector` | 596 | 184 |
+
+Each merged group draws its mismatch once, scaled by the kit through `mult`, where the flat netlist drew it once a finger. The spread of a group is the same, but every sample of the mismatch rows differs from the flat extraction's, so the 40 samples of this note cannot be compared one by one with those of earlier runs.
+
+The flat and merged netlists give the same figures. Each pair of runs is `signoff sim signoff/detector.toml BENCH --samples 0`, once as configured and once with `-D merged=`, which simulates Magic's own extraction (`gain`, `settle` and `trim` at `tt` on commit ffd1720, `trim` at `fs` and `ss_hot` on commit 8190108):
+
+| figure | flat | merged |
+|---|---|---|
+| `gain.gain_db` at `tt` (dB) | 19.095079 | 19.095079 |
+| `settle.settle_ns` at `tt` (ns) | 92.8577 | 92.8588 |
+| `trim.offset_mv` at `tt` (mV) | 0.26825 | 0.26828 |
+| `trim.largest_step_mv` at `tt` (mV) | 5.35131 | 5.35153 |
+| `trim.largest_step_mv` at `fs` (mV) | 5.88341 | 5.88343 |
+| `trim.largest_step_mv` at `ss_hot` (mV) | 4.64093 | 4.64093 |
+
+The trim searches (`trim` and the DC sweep of `gaintrim`) run at `reltol=1e-5` and `vntol=1e-8`, because each point of the 64-code sweep starts from the last one. The `trim` decks of the sign-off run on commit fc5453b, run again by hand without that line, put the merged levels up to 2.28 mV away from the tight ones (code 20 at `tt`, code 27 at `fs`), and the largest step at 5.54 mV at `tt` and 6.35 mV at `fs`. The flat netlist at the default tolerances gave much the same, 6.34 mV at `fs` and 5.63 mV at `ss_hot` in the sign-off run on commit 867f973, so those figures were solver error. The transient of `gaintrim` runs at the default tolerances.
