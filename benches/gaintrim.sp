@@ -35,7 +35,7 @@ set num_threads=1
 * Sweep all 64 codes in one DC run and pick the one with the smallest offset;
 * the sample's mismatch stays fixed. The tolerances are tightened for the sweep only,
 * because each point starts from the last one and the merged extraction otherwise
-* settles up to 2 mV off the line at mid-scale.
+* settles up to 2.3 mV off the line at mid-scale.
 option reltol=1e-5 vntol=1e-8
 dc vcode 0 63 1
 let offset = abs(v(out_p) - v(out_n))

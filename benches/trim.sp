@@ -22,7 +22,7 @@ vrf_n rf_n 0 {vdd}
 * A 1 TOhm shunt on every node does the same for a node that floats (an open well) and
 * moves the levels by about 1 uV.
 .options rshunt=1e12
-* Tighten the tolerances, because the merged extraction otherwise settles up to 2 mV off the
+* Tighten the tolerances, because the merged extraction otherwise settles up to 2.3 mV off the
 * line at mid-scale, where each point starts from the last one
 .options reltol=1e-5 vntol=1e-8
 .nodeset v(out_p)={2*vdd/3} v(out_n)={2*vdd/3}

@@ -91,10 +91,11 @@ Findings R1 to R10
        a step of at most 6.5 mV.
      - The offset Monte Carlo on the schematic before layout, then the
        ``trim`` bench at 40 samples in CI and 500 in ``make mc`` (issue 3).
-     - open: after extraction the untrimmed offset has 75 mV sigma over 40
-       samples at ``tt``, above the budget, and one sample (15.9 mV) lies
-       beyond the trim range (sign-off run on commit 63a76b1). ``make mc`` is
-       not built yet
+     - open: after extraction the untrimmed offset has 84 mV sigma over 40
+       samples at ``tt``, above the budget, and one sample (27.7 mV) lies
+       beyond the trim range (sign-off run on commit 4404a09). A score of 300
+       draws on commit 8190108 found 8 samples outside 5 mV and a sigma of
+       78 mV. ``make mc`` is not built yet
    * - R6
      - An 80 ns share for the output pole needs 4.6 MHz, not 3 MHz. At 3 MHz
        the settling budget sums to 322 ns, and couplers of 0.5 pF to 1 pF on

@@ -94,7 +94,7 @@ Attempt 1 lowers the crossover to 5 MHz to 7 MHz, but the level leaves the windo
 
 Attempt 5 changes the other rows as follows at the five corners: gain 21.53, 18.01, 24.19, 21.14 and 21.94 dB, bandwidth 5.16, 4.83, 6.07, 5.00 and 5.35 MHz, differential settling 74, 70, 110, 74 and 78 ns, and supply 319.9, 320.4, 316.9, 320.8 and 319.1 uA. The gain at `tt`, `fs` and `sf` falls by 0.02 dB together with the level, which falls by about 0.01 of `vdd` there.
 
-The trim bench at `fs` reads a largest step of 6.47 mV on this design, against 5.94 mV before, and the row allows 6.5 mV. This is a tolerance effect of its DC sweep over the codes, not of the circuit. Codes 28 to 36 land 2.2 mV off the line at the default `reltol` of 1e-3, and with `reltol=1e-5` and `vntol=1e-8` the largest step is 5.92 mV (hand run of the bench's deck). A copy with only `RDEG` at 30 um shows the same effect, and copies with only the capacitors do not.
+The trim bench at `fs` reads a largest step of 6.47 mV on this design, against 5.94 mV before, and the row allows 6.5 mV. This is a tolerance effect of its DC sweep over the codes, not of the circuit. Codes 28 to 36 land 2.2 mV off the line at the default `reltol` of 1e-3, and with `reltol=1e-5` and `vntol=1e-8` the largest step is 5.92 mV (hand run of the bench's deck). A copy with only `RDEG` at 30 um shows the same effect, and copies with only the capacitors do not. The `trim` and `gaintrim` sweeps now run at the tight tolerances (Detector slice note, section Merged extraction).
 
 ### Layout
 
