@@ -131,13 +131,13 @@ def logical_lines(path):
     except OSError as error:
         raise MergeError(f"can't read {path}: {error.strerror}") from None
     lines = []
-    for number_, line in enumerate(raw.splitlines(), 1):
+    for lineno, line in enumerate(raw.splitlines(), 1):
         if line.startswith("+"):
             if not lines:
-                raise MergeError(f"{path}:{number_}: a continuation line with nothing to continue")
+                raise MergeError(f"{path}:{lineno}: a continuation line with nothing to continue")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         else:
-            lines.append((number_, line.strip()))
+            lines.append((lineno, line.strip()))
     return lines
 
 
@@ -148,8 +148,8 @@ def merge(path):
     devices = 0
     inside = False
     subcircuits = 0
-    for number_, line in logical_lines(path):
-        where = f"{path}:{number_}"
+    for lineno, line in logical_lines(path):
+        where = f"{path}:{lineno}"
         words = line.split()
         if not words or words[0].startswith("*"):
             out.append(line)

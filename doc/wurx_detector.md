@@ -161,11 +161,13 @@ The merged times are from the deck's start to its last output in one `signoff si
 | sign-off run, faults | 448 s | |
 | sign-off run in all | 1272 s | 35 min |
 
-The sign-off run on commit fc5453b took 13 min 43 s on six cores and 41.4 CPU minutes, against 203 CPU minutes for the flat extraction on commit 867f973. The faulted `trim` samples of `bulk_trim_open` still run one at a time and take most of the fault phase. The sign-off run holds about 29,000 ns of transient, against the architecture's aim of 10,000 ns, and the merged slice has 184 devices against the 150 that the budget assumed.
+A second such run on commit 836aaf4, after the layout probe's garbled-netlist test stopped reading the kit's library, ended green in 22 min 40 s, with its unit tests in 109 s and its sign-off run in 1207 s. The sign-off run on commit fc5453b took 13 min 43 s on six cores and 41.4 CPU minutes, against 203 CPU minutes for the flat extraction on commit 867f973. The faulted `trim` samples of `bulk_trim_open` still run one at a time and take most of the fault phase. The sign-off run holds about 29,000 ns of transient, against the architecture's aim of 10,000 ns, and the merged slice has 184 devices against the 150 that the budget assumed.
 
 ### Merged extraction
 
 The sign-off run simulates each cell's extraction with its parallel fingers joined. `make views` extracts every cell with `signoff extract` into `build/extracted/`, and `scripts/merge_fingers.py` writes `build/merged/`. The script joins the lines of one model, W and L that share the gate, the bulk and the pair of channel nets (in either order) into one instance with `mult=N m=N`, as the schematic netlists write it. The junction area and perimeter of each channel net are summed over the fingers and split over the `N` units, so every net keeps its total junction. A finger whose drain and source sit on one net gives half of it to each end. Resistor strips of one model and length on the same pair of ends and body are joined the same way. Magic's own `ext2spice merge` is not used, because it keeps the first finger's junction areas and multiplies them by the count, which misplaces junction where the fingers of a group have different neighbours.
+
+The device counts below are as `make views` printed them on commit ffd1720.
 
 | cell | devices extracted | devices after merging |
 |---|---|---|
