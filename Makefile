@@ -10,12 +10,12 @@ all: views signoff
 
 views: netlist layout merged
 
-CELLS := trim_dac ed_core ed_bias wurx_detector
+CELLS := trim_dac ed_core ed_bias ed_drive wurx_detector
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 # The slice netlist holds the whole hierarchy, so it follows every cell below it
-build/netlist/wurx_detector.spice: $(foreach cell,trim_dac ed_core ed_bias,design/$(cell).sch design/$(cell).sym)
+build/netlist/wurx_detector.spice: $(foreach cell,trim_dac ed_core ed_bias ed_drive,design/$(cell).sch design/$(cell).sym)
 
 # Netlist a schematic for LVS. xschem exits 0 even when a symbol is missing,
 # so the netlist is moved into place only once it holds the whole subcircuit.
@@ -37,12 +37,19 @@ build/netlist/%.spice: design/%.sch design/%.sym design/xschemrc scripts/junctio
 	awk -f scripts/junctions.awk $@.tmp > $@.junctions && mv $@.junctions $@.tmp
 	mv $@.tmp $@
 
-LAYOUTS := trim_dac ed_core ed_bias wurx_detector
+# Add the wiring and well capacitance of design/wiring.toml to the slice's schematic netlist
+.PHONY: wired
+wired: build/wired/wurx_detector.spice
+
+build/wired/wurx_detector.spice: build/netlist/wurx_detector.spice design/wiring.toml scripts/wire_schematic.py
+	$(PYTHON) scripts/wire_schematic.py build/netlist/wurx_detector.spice design/wiring.toml $@
+
+LAYOUTS := trim_dac ed_core ed_bias ed_drive wurx_detector
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
 # The slice reads its cells' GDS and the metal each one offers for landing
-build/gds/wurx_detector.gds: build/gds/trim_dac.gds build/gds/ed_core.gds build/gds/ed_bias.gds
+build/gds/wurx_detector.gds: build/gds/trim_dac.gds build/gds/ed_core.gds build/gds/ed_bias.gds build/gds/ed_drive.gds
 
 # Run Magic in an empty folder of its own, because a stale .mag there would replace a generated cell
 build/gds/%.gds: design/%.tcl design/layout_setup.tcl design/sizes.tcl $(wildcard prim/*.tcl)
@@ -86,17 +93,18 @@ clean:
 	rm -rf build
 
 # Probe the couplers at the ss cold crossing (ss devices, -40 C, 1.62 V), which is no
-# corner of the sign-off run; the five corners run in the sign-off run as bench coupler
-coupler-crossing: build/netlist/wurx_detector.spice
+# corner of the sign-off run; the five corners run in the sign-off run as bench coupler.
+# The probe reads the schematic with wiring and wells, as the project's schematic runs must.
+coupler-crossing: build/wired/wurx_detector.spice
 	mkdir -p build/probe
 	{ head -1 benches/coupler.sp; \
 	  echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice ss"; \
-	  echo ".include ../netlist/wurx_detector.spice"; \
+	  echo ".include ../wired/wurx_detector.spice"; \
 	  echo ".temp -40"; \
 	  tail -n +2 benches/coupler.sp | sed 's/^\.param vdd=1\.8$$/.param vdd=1.62/'; } > build/probe/coupler_ss_cold.sp
 	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/probe/.spiceinit
 	cd build/probe && ngspice -b coupler_ss_cold.sp > coupler_ss_cold.log 2>&1
-	grep -E '^(level_|ratio_|c[1q]_ff)' build/probe/coupler_ss_cold.log
+	grep -E '^((gate|well|ratio)_[1aq]|v[1aq]_gw|c[1aq]_ff) = ' build/probe/coupler_ss_cold.log
 
 # Run the cout, gain, bandwidth and quad_node decks at tt with the schematic core and bias, then
 # with both extracted (Magic's own extraction, fingers apart). The bias is swapped along with

@@ -20,31 +20,54 @@ xdut vdd 0 rf_p rf_n en trim0 trim1 trim2 trim3 trim4 trim5 ibias out_p out_n wu
 cload_p out_p 0 50f
 cload_n out_n 0 50f
 
-* Copy the two couplers (core_cc_w by core_cc_l in design/sizes.tcl) outside the slice,
-* each biased at its own node's level, to read the capacitance itself
-vcopy_rf copy_rf 0 dc {vdd} ac 1
-vcopy_1 copy_g1 0 0
-vcopy_q copy_gq 0 0
-xcopy_1 copy_g1 copy_rf copy_g1 copy_g1 sky130_fd_pr__pfet_01v8 L=20 W=10 nf=1 mult=1 m=1
-xcopy_q copy_gq copy_rf copy_gq copy_gq sky130_fd_pr__pfet_01v8 L=20 W=10 nf=1 mult=1 m=1
+* Copies of CP1 and CAP (core_cc_w by core_cc_l) and CPQ (drive_cq_w by drive_cq_l)
+* Each copy's gate carries the AC probe and its well is held, so the well source reads the current.
+vgate_1 copy_g1 0 dc {vdd} ac 1
+vwell_1 copy_w1 0 0
+xcopy_1 copy_w1 copy_g1 copy_w1 copy_w1 sky130_fd_pr__pfet_01v8 L=20 W=10 nf=1 mult=1 m=1
+vgate_a copy_ga 0 dc {vdd} ac 1
+vwell_a copy_wa 0 0
+xcopy_a copy_wa copy_ga copy_wa copy_wa sky130_fd_pr__pfet_01v8 L=20 W=10 nf=1 mult=1 m=1
+vgate_q copy_gq 0 dc {vdd} ac 1
+vwell_q copy_wq 0 0
+xcopy_q copy_wq copy_gq copy_wq copy_wq sky130_fd_pr__pfet_01v8 L=10 W=5 nf=1 mult=1 m=1
 
 .control
 set num_threads=1
 
-* Bias the copies at the slice's own gate levels
+* Read gate and well levels of the couplers in the slice
 op
-let level_1 = v(xdut.xcore.g1p)
-let level_q = v(xdut.xcore.gqp)
-alter vcopy_1 dc = level_1
-alter vcopy_q dc = level_q
-print level_1 level_q
+let gate_1 = v(rf_p)
+let well_1 = v(xdut.xcore.g1p)
+let gate_a = v(rf_p)
+let well_a = v(xdut.xdrive.agp)
+let gate_q = v(xdut.gqp)
+let well_q = v(xdut.xdrive.aop)
+let v1_gw = gate_1 - well_1
+let va_gw = gate_a - well_a
+let vq_gw = gate_q - well_q
+print gate_1 well_1 gate_a well_a gate_q well_q
+print v1_gw va_gw vq_gw
 
+* Bias the copies at those levels
+alter vgate_1 dc = gate_1
+alter vwell_1 dc = well_1
+alter vgate_a dc = gate_a
+alter vwell_a dc = well_a
+alter vgate_q dc = gate_q
+alter vwell_q dc = well_q
+
+* Read each copy's capacitance, and the swing that rf_p gives the gates behind the couplers.
+* rf_p reaches the quad at gqn, through MAP and CNQ, so ratio_q is a gain and may exceed 1.
 ac lin 1 405meg 405meg
 let ratio_1 = mag(v(xdut.xcore.g1p))
-let ratio_q = mag(v(xdut.xcore.gqp))
-let c1_ff = 1e15 * imag(i(vcopy_1)) / (2 * pi * 405e6)
-let cq_ff = 1e15 * imag(i(vcopy_q)) / (2 * pi * 405e6)
-print ratio_1 ratio_q c1_ff cq_ff
+let ratio_a = mag(v(xdut.xdrive.agp))
+let ratio_q = mag(v(xdut.gqn))
+let c1_ff = 1e15 * imag(i(vwell_1)) / (2 * pi * 405e6)
+let ca_ff = 1e15 * imag(i(vwell_a)) / (2 * pi * 405e6)
+let cq_ff = 1e15 * imag(i(vwell_q)) / (2 * pi * 405e6)
+print ratio_1 ratio_a ratio_q
+print c1_ff ca_ff cq_ff
 .endc
 
 .end

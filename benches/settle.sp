@@ -50,6 +50,7 @@ let vd = v(out_p) - v(out_n)
 meas tran vd_sleep_v avg vd from=10n to=19n
 echo "vd_sleep_v = $&vd_sleep_v" >> settle.txt
 wrdata settle_wave.txt vd
+wrdata settle_gq_wave.txt v(xdut.gqp)
 .endc
 
 .end

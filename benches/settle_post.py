@@ -6,6 +6,7 @@ from benchio import BenchError, print_figures, read_columns, read_values, run, r
 SCRIPT = "settle_post"
 VALUES_FILE = "settle.txt"
 WAVE_FILE = "settle_wave.txt"
+GATE_WAVE_FILE = "settle_gq_wave.txt"
 NAMES = ["vd_on_v", "vd_sleep_v", "t_en_s", "idd_op_ua", "idd_tone_ua"]
 
 BAND = 0.1
@@ -13,6 +14,8 @@ WINDOW_START_S = 500e-9
 WINDOW_END_S = 600e-9
 WINDOW_LIMIT = 0.02
 IDD_LIMIT = 0.02
+GATE_BAND = 0.1
+GATE_DEVIATION_AFTER_S = 100e-9
 
 # Accept a wave that stops 1 ps short of 600 ns, since the printed time of the last point can round down
 END_SLACK_S = 1e-12
@@ -101,13 +104,37 @@ def figures(values, wave):
     }
 
 
+def gate_figures(wave, t_en):
+    """Recovery of the quad gate after enable, against its own mean over 500 ns to 600 ns."""
+    try:
+        check_wave(wave, t_en)
+    except BenchError as error:
+        raise BenchError(f"quad gate: {error}") from None
+    final = window_mean(wave, WINDOW_START_S, min(WINDOW_END_S, wave[-1][0]))
+    if final == 0:
+        raise BenchError("the quad gate's mean over 500 ns to 600 ns is 0 V, so its band has no scale")
+
+    # Take the deviation from the interpolated point at the start, then every point after it
+    start = t_en + GATE_DEVIATION_AFTER_S
+    after = [value_at(wave, start)] + [value for time, value in wave if time > start]
+    deviation = max(abs(value - final) for value in after) / abs(final)
+
+    return {
+        "gq_settle_ns": settle_time(wave, t_en, final, GATE_BAND * abs(final)) * 1e9,
+        "gq_dev_pct": deviation * 100,
+        "gq_final_v": final,
+    }
+
+
 def main():
     folder = run_folder()
     print(f"{SCRIPT}: reading {folder / VALUES_FILE}")
     values = read_values(folder / VALUES_FILE, NAMES)
     print(f"{SCRIPT}: reading {folder / WAVE_FILE}")
     wave = read_columns(folder / WAVE_FILE, 2)
-    print_figures(figures(values, wave))
+    print(f"{SCRIPT}: reading {folder / GATE_WAVE_FILE}")
+    gate_wave = read_columns(folder / GATE_WAVE_FILE, 2)
+    print_figures(figures(values, wave) | gate_figures(gate_wave, values["t_en_s"]))
 
 
 if __name__ == "__main__":

@@ -40,25 +40,31 @@ def res(name, nets, l):
 CORE_PORTS = [
     ("vdd", "io"), ("vss", "io"), ("rf_p", "in"), ("rf_n", "in"), ("en", "in"), ("enb", "in"),
     ("nbias", "in"), ("pbias", "in"), ("plg", "in"), ("vb1", "in"), ("vb2", "in"), ("vref", "in"),
+    ("vcn", "in"), ("vcp", "in"), ("gqp", "in"), ("gqn", "in"),
     ("out_p", "out"), ("out_n", "out"), ("bulk_p", "in"), ("bulk_n", "in"), ("cm", "out"),
 ]
 
 CORE = [
-    ("Couplers and gate bias resistors", [
+    ("Input couplers and gate bias resistors; the quad couplers are in ed_drive", [
         fet("CP1", "p", "g1p rf_p g1p g1p", "core_cc_w", "core_cc_l"),
         fet("CN1", "p", "g1n rf_n g1n g1n", "core_cc_w", "core_cc_l"),
-        fet("CPQ", "p", "gqp rf_p gqp gqp", "core_cc_w", "core_cc_l"),
-        fet("CNQ", "p", "gqn rf_n gqn gqn", "core_cc_w", "core_cc_l"),
         res("RB1P", "vb1 g1p vss", "core_rb_l"),
         res("RB1N", "vb1 g1n vss", "core_rb_l"),
         res("RBQP", "vb2 gqp vss", "core_rb_l"),
         res("RBQN", "vb2 gqn vss", "core_rb_l"),
     ]),
     ("Input pair and tail", [
-        fet("M1", "n", "na g1p tail vss", "core_m1_w", "core_m1_l", nf="core_m1_nf"),
-        fet("M2", "n", "nb g1n tail vss", "core_m1_w", "core_m1_l", nf="core_m1_nf"),
+        fet("M1", "n", "da g1p tail vss", "core_m1_w", "core_m1_l", nf="core_m1_nf"),
+        fet("M2", "n", "db g1n tail vss", "core_m1_w", "core_m1_l", nf="core_m1_nf"),
         fet("MTS", "n", "tail en ts vss", "core_tail_sw_w", "core_tail_sw_l", nf="core_tail_sw_nf"),
         fet("MT", "n", "ts nbias vss vss", "core_unit_n_w", "core_unit_n_l", m="core_tail_m"),
+    ]),
+    ("Cascodes that keep the drains of the input pair and the bleeding off the quad source nodes", [
+        fet("MKNA", "n", "na vcn da vss", "core_casn_w", "core_casn_l", nf="core_casn_nf"),
+        fet("MKNB", "n", "nb vcn db vss", "core_casn_w", "core_casn_l", nf="core_casn_nf"),
+        fet("MKPA", "p", "na vcp pa vdd", "core_casp_w", "core_casp_l", nf="core_casp_nf"),
+        fet("MKPB", "p", "nb vcp pb vdd", "core_casp_w", "core_casp_l", nf="core_casp_nf"),
+        fet("MKD", "p", "vbc vcp md vdd", "core_casd_w", "core_casp_l"),
     ]),
     ("Quad", [
         fet("M3", "n", "na gqp out_n vss", "core_quad_w", "core_quad_l", nf="core_quad_nf"),
@@ -68,11 +74,11 @@ CORE = [
     ]),
     ("Bleeding and its CMFB control", [
         fet("MBS", "p", "bls enb vdd vdd", "core_bleed_sw_w", "core_bleed_sw_l", nf="core_bleed_sw_nf"),
-        fet("MBA", "p", "na pbias bls vdd", "core_unit_p_w", "core_unit_p_l", m="core_bleed_m"),
-        fet("MBB", "p", "nb pbias bls vdd", "core_unit_p_w", "core_unit_p_l", m="core_bleed_m"),
-        fet("MCA", "p", "na vbc bls vdd", "core_ctl_w", "core_ctl_l", m="core_ctl_m"),
-        fet("MCB", "p", "nb vbc bls vdd", "core_ctl_w", "core_ctl_l", m="core_ctl_m"),
-        fet("MD", "p", "vbc vbc bls vdd", "core_ctl_w", "core_ctl_l", m="core_ctl_ref_m"),
+        fet("MBA", "p", "pa pbias bls vdd", "core_unit_p_w", "core_unit_p_l", m="core_bleed_m"),
+        fet("MBB", "p", "pb pbias bls vdd", "core_unit_p_w", "core_unit_p_l", m="core_bleed_m"),
+        fet("MCA", "p", "pa vbc bls vdd", "core_ctl_w", "core_ctl_l", m="core_ctl_m"),
+        fet("MCB", "p", "pb vbc bls vdd", "core_ctl_w", "core_ctl_l", m="core_ctl_m"),
+        fet("MD", "p", "md vbc bls vdd", "core_ctl_w", "core_ctl_l", m="core_ctl_ref_m"),
     ]),
     ("Loads and common-mode sense", [
         fet("M7", "p", "out_n plg vdd bulk_n", "core_load_w", "core_load_l", nf="core_load_nf"),
@@ -98,28 +104,29 @@ CORE = [
     ]),
 ]
 
-# The quad note sits beside the third row
+# The quad note sits beside the fourth row
 CORE_REMARKS = [
-    ("M3 to M6 have their drain pin on na / nb on purpose. With nf = 2 the kit's area formulas", 1200, 560),
+    ("M3 to M6 have their drain pin on na / nb on purpose. With nf = 2 the kit's area formulas", 1200, 920),
     ("give the drain pin the one shared middle diffusion, and na / nb is the node whose capacitance matters.",
-     1200, 600),
+     1200, 960),
 ]
 
 BIAS_PORTS = [
     ("vdd", "io"), ("vss", "io"), ("ibias", "in"), ("en", "in"), ("enb", "out"), ("pbias", "out"),
     ("plg", "out"), ("vb1", "out"), ("vb2", "out"), ("vref", "out"), ("iref_dac", "out"),
+    ("vcn", "out"), ("vcp", "out"),
 ]
 
 BIAS = [
     ("Reference diode and nMOS mirrors", [
         fet("MR", "n", "ibias ibias vss vss", "core_unit_n_w", "core_unit_n_l"),
-        fet("MN1", "n", "pbias ibias vss vss", "core_unit_n_w", "core_unit_n_l", m="bias_pref_m"),
+        fet("MN1", "n", "vcp ibias vss vss", "core_unit_n_w", "core_unit_n_l", m="bias_pref_m"),
         fet("MN2", "n", "plg ibias vss vss", "core_unit_n_w", "core_unit_n_l"),
     ]),
     ("pMOS mirror behind a copy of the bleed switch", [
         fet("MPRS", "p", "pbs vss vdd vdd", "bias_rep_sw_w", "core_bleed_sw_l"),
         fet("MPR", "p", "pbias pbias pbs vdd", "core_unit_p_w", "core_unit_p_l", m="bias_pref_m"),
-        fet("MP1", "p", "vb1 pbias pbs vdd", "core_unit_p_w", "core_unit_p_l"),
+        fet("MP1", "p", "vcn pbias pbs vdd", "core_unit_p_w", "core_unit_p_l"),
         fet("MP2", "p", "vb2 pbias pbs vdd", "core_unit_p_w", "core_unit_p_l"),
         fet("MPD", "p", "iref_dac pbias pbs vdd", "bias_iref_w", "bias_iref_l"),
     ]),
@@ -131,12 +138,42 @@ BIAS = [
         fet("MPL", "p", "plg plg vdd vdd", "bias_load_rep_w", "core_load_l"),
         fet("CK", "p", "ibias enb ibias ibias", "bias_kick_w", "bias_kick_l"),
     ]),
+    ("Cascode gate bias: the pbias reference current drops across RKP, the vb1 current across RKN", [
+        res("RKP", "pbias vcp vss", "bias_rkp_l"),
+        res("RKN", "vcn vb1 vss", "bias_rkn_l"),
+    ]),
     ("CMFB reference and enable inverter", [
         res("RR1", "vdd vref vss", "bias_vref_top_l"),
         res("RR2", "vref vrb vss", "bias_vref_bot_l"),
         fet("MRS", "n", "vrb en vss vss", "bias_vref_sw_w", "core_cmfb_sw_l"),
         fet("MIN", "n", "enb en vss vss", "bias_inv_wn", "bias_inv_l"),
         fet("MIP", "p", "enb en vdd vdd", "bias_inv_wp", "bias_inv_l"),
+    ]),
+]
+
+DRIVE_PORTS = [
+    ("vdd", "io"), ("vss", "io"), ("rf_p", "in"), ("rf_n", "in"), ("enb", "in"), ("pbias", "in"),
+    ("gqp", "io"), ("gqn", "io"),
+]
+
+DRIVE = [
+    ("Input couplers and gate bias resistors to vss", [
+        fet("CAP", "p", "agp rf_p agp agp", "core_cc_w", "core_cc_l"),
+        fet("CAN", "p", "agn rf_n agn agn", "core_cc_w", "core_cc_l"),
+        res("RAP", "vss agp vss", "drive_rb_l"),
+        res("RAN", "vss agn vss", "drive_rb_l"),
+    ]),
+    ("pMOS pair, its tail and enable switch", [
+        fet("MAP", "p", "aon agp asrc asrc", "drive_pair_w", "drive_pair_l", nf="drive_pair_nf"),
+        fet("MAN", "p", "aop agn asrc asrc", "drive_pair_w", "drive_pair_l", nf="drive_pair_nf"),
+        fet("MAS", "p", "ahs enb vdd vdd", "drive_sw_w", "drive_sw_l", nf="drive_sw_nf"),
+        fet("MAT", "p", "asrc pbias ahs vdd", "core_unit_p_w", "core_unit_p_l", m="drive_tail_m"),
+    ]),
+    ("Loads to vss and the quad couplers, gate on the quad gate node and well on the drive output", [
+        res("RLP", "aop vss vss", "drive_rl_l"),
+        res("RLN", "aon vss vss", "drive_rl_l"),
+        fet("CPQ", "p", "aop gqp aop aop", "drive_cq_w", "drive_cq_l"),
+        fet("CNQ", "p", "aon gqn aon aon", "drive_cq_w", "drive_cq_l"),
     ]),
 ]
 
@@ -151,6 +188,7 @@ SLICE = [
     ("xbias", "ed_bias.sym", 0, {}, "Bias"),
     ("xcore", "ed_core.sym", 800, {"nbias": "ibias"}, "Core"),
     ("xdac", "trim_dac.sym", 1600, {"iref": "iref_dac"}, "Bulk-trim DAC"),
+    ("xdrive", "ed_drive.sym", 2400, {}, "Quad drive"),
 ]
 
 
@@ -301,9 +339,9 @@ def slice_schematic(symbols):
 # Symbol drawing
 
 def symbol(ports, caption):
-    """Box with inputs left, outputs right, vdd on top and vss below."""
+    """Box with inputs left, outputs and other inouts right, vdd on top and vss below."""
     left = [port for port in ports if port[1] == "in"]
-    right = [port for port in ports if port[1] == "out"]
+    right = [port for port in ports if port[1] == "out" or (port[1] == "io" and port[0] not in ("vdd", "vss"))]
     step = 20
     half = max(len(left), len(right)) * step // 2 + 30
     half = (half + 9) // 10 * 10
@@ -351,11 +389,12 @@ def symbol(ports, caption):
 # Files
 
 def drawings():
-    """{path: text} of the six files that this script owns."""
+    """{path: text} of the eight files that this script owns."""
     sizes = read_sizes(SIZES)
     symbols = {
         "ed_core.sym": symbol(CORE_PORTS, "detector core"),
         "ed_bias.sym": symbol(BIAS_PORTS, "detector bias"),
+        "ed_drive.sym": symbol(DRIVE_PORTS, "quad drive"),
         "wurx_detector.sym": symbol(SLICE_PORTS, "detector slice"),
     }
     try:
@@ -365,9 +404,11 @@ def drawings():
     return {
         DESIGN / "ed_core.sch": cell_schematic("ed_core: detector core", CORE_PORTS, CORE, sizes, CORE_REMARKS),
         DESIGN / "ed_bias.sch": cell_schematic("ed_bias: detector bias", BIAS_PORTS, BIAS, sizes),
+        DESIGN / "ed_drive.sch": cell_schematic("ed_drive: quad drive", DRIVE_PORTS, DRIVE, sizes),
         DESIGN / "wurx_detector.sch": slice_schematic(symbols),
         DESIGN / "ed_core.sym": symbols["ed_core.sym"],
         DESIGN / "ed_bias.sym": symbols["ed_bias.sym"],
+        DESIGN / "ed_drive.sym": symbols["ed_drive.sym"],
         DESIGN / "wurx_detector.sym": symbols["wurx_detector.sym"],
     }
 

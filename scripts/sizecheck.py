@@ -57,13 +57,11 @@ TRIM_DAC = Cell(
 
 ED_CORE = Cell(
     "ed_core",
-    tuple("vdd vss rf_p rf_n en enb nbias pbias plg vb1 vb2 vref out_p out_n bulk_p bulk_n cm".split()),
+    tuple("vdd vss rf_p rf_n en enb nbias pbias plg vb1 vb2 vref vcn vcp gqp gqn out_p out_n bulk_p bulk_n cm".split()),
     "doc/ed_core.md",
     (
         ("CP1", "pfet_01v8", "core_cc_w", "core_cc_l", None, "1"),
         ("CN1", "pfet_01v8", "core_cc_w", "core_cc_l", None, "1"),
-        ("CPQ", "pfet_01v8", "core_cc_w", "core_cc_l", None, "1"),
-        ("CNQ", "pfet_01v8", "core_cc_w", "core_cc_l", None, "1"),
         ("RB1P", "res_high_po_0p35", None, "core_rb_l", None, "1"),
         ("RB1N", "res_high_po_0p35", None, "core_rb_l", None, "1"),
         ("RBQP", "res_high_po_0p35", None, "core_rb_l", None, "1"),
@@ -72,6 +70,11 @@ ED_CORE = Cell(
         ("M2", "nfet_01v8", "core_m1_w", "core_m1_l", "core_m1_nf", "1"),
         ("MTS", "nfet_01v8", "core_tail_sw_w", "core_tail_sw_l", "core_tail_sw_nf", "1"),
         ("MT", "nfet_01v8", "core_unit_n_w", "core_unit_n_l", None, "core_tail_m"),
+        ("MKNA", "nfet_01v8", "core_casn_w", "core_casn_l", "core_casn_nf", "1"),
+        ("MKNB", "nfet_01v8", "core_casn_w", "core_casn_l", "core_casn_nf", "1"),
+        ("MKPA", "pfet_01v8", "core_casp_w", "core_casp_l", "core_casp_nf", "1"),
+        ("MKPB", "pfet_01v8", "core_casp_w", "core_casp_l", "core_casp_nf", "1"),
+        ("MKD", "pfet_01v8", "core_casd_w", "core_casp_l", None, "1"),
         ("M3", "nfet_01v8", "core_quad_w", "core_quad_l", "core_quad_nf", "1"),
         ("M4", "nfet_01v8", "core_quad_w", "core_quad_l", "core_quad_nf", "1"),
         ("M5", "nfet_01v8", "core_quad_w", "core_quad_l", "core_quad_nf", "1"),
@@ -103,7 +106,7 @@ ED_CORE = Cell(
 
 ED_BIAS = Cell(
     "ed_bias",
-    tuple("vdd vss ibias en enb pbias plg vb1 vb2 vref iref_dac".split()),
+    tuple("vdd vss ibias en enb pbias plg vb1 vb2 vref iref_dac vcn vcp".split()),
     "doc/ed_bias.md",
     (
         ("MR", "nfet_01v8", "core_unit_n_w", "core_unit_n_l", None, "1"),
@@ -125,10 +128,32 @@ ED_BIAS = Cell(
         ("MRS", "nfet_01v8", "bias_vref_sw_w", "core_cmfb_sw_l", None, "1"),
         ("MIN", "nfet_01v8", "bias_inv_wn", "bias_inv_l", None, "1"),
         ("MIP", "pfet_01v8", "bias_inv_wp", "bias_inv_l", None, "1"),
+        ("RKP", "res_high_po_0p35", None, "bias_rkp_l", None, "1"),
+        ("RKN", "res_high_po_0p35", None, "bias_rkn_l", None, "1"),
     ),
 )
 
-CELLS = {cell.name: cell for cell in (TRIM_DAC, ED_CORE, ED_BIAS)}
+ED_DRIVE = Cell(
+    "ed_drive",
+    tuple("vdd vss rf_p rf_n enb pbias gqp gqn".split()),
+    "doc/ed_drive.md",
+    (
+        ("CAP", "pfet_01v8", "core_cc_w", "core_cc_l", None, "1"),
+        ("CAN", "pfet_01v8", "core_cc_w", "core_cc_l", None, "1"),
+        ("RAP", "res_high_po_0p35", None, "drive_rb_l", None, "1"),
+        ("RAN", "res_high_po_0p35", None, "drive_rb_l", None, "1"),
+        ("MAP", "pfet_01v8", "drive_pair_w", "drive_pair_l", "drive_pair_nf", "1"),
+        ("MAN", "pfet_01v8", "drive_pair_w", "drive_pair_l", "drive_pair_nf", "1"),
+        ("MAS", "pfet_01v8", "drive_sw_w", "drive_sw_l", "drive_sw_nf", "1"),
+        ("MAT", "pfet_01v8", "core_unit_p_w", "core_unit_p_l", None, "drive_tail_m"),
+        ("RLP", "res_high_po_0p35", None, "drive_rl_l", None, "1"),
+        ("RLN", "res_high_po_0p35", None, "drive_rl_l", None, "1"),
+        ("CPQ", "pfet_01v8", "drive_cq_w", "drive_cq_l", None, "1"),
+        ("CNQ", "pfet_01v8", "drive_cq_w", "drive_cq_l", None, "1"),
+    ),
+)
+
+CELLS = {cell.name: cell for cell in (TRIM_DAC, ED_CORE, ED_BIAS, ED_DRIVE)}
 
 
 def _cell(cell):

@@ -19,7 +19,7 @@ InputError = sizecheck.InputError
 # Design devices that a deck copies outside the slice, by deck and instance
 COPIES = {
     "dac.sp": {"xload_p": ("ed_core", "M8"), "xload_n": ("ed_core", "M7")},
-    "coupler.sp": {"xcopy_1": ("ed_core", "CP1"), "xcopy_q": ("ed_core", "CPQ")},
+    "coupler.sp": {"xcopy_1": ("ed_core", "CP1"), "xcopy_a": ("ed_drive", "CAP"), "xcopy_q": ("ed_drive", "CPQ")},
 }
 KIT = "sky130_fd_pr__"
 

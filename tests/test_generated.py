@@ -10,7 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DRAW = ROOT / "scripts/draw_detector.py"
 CASES = ROOT / "tests/cases/sizecheck"
-DRAWN = ["ed_core.sch", "ed_bias.sch", "wurx_detector.sch", "ed_core.sym", "ed_bias.sym", "wurx_detector.sym"]
+DRAWN = ["ed_core.sch", "ed_bias.sch", "ed_drive.sch", "wurx_detector.sch", "ed_core.sym", "ed_bias.sym", "ed_drive.sym",
+         "wurx_detector.sym"]
 CASE_PATTERNS = ["core_*.spice", "bias_*.spice", "slice_*.spice", "sizes_detector*.tcl"]
 
 

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design/sizes.tcl"
 CASES = ROOT / "tests/cases/sizecheck"
-CELLS = ["trim_dac", "ed_core", "ed_bias"]
+CELLS = ["trim_dac", "ed_core", "ed_bias", "ed_drive"]
 SLICE = "wurx_detector"
 
 _spec = importlib.util.spec_from_file_location("sizecheck", ROOT / "scripts/sizecheck.py")
@@ -81,16 +81,18 @@ def test_build_slice_holds_the_hierarchy(built):
 
 
 def test_build_slice_wiring(built):
-    """The slice's ports and the nets on every pin of its three instances."""
+    """The slice's ports and the nets on every pin of its four instances."""
     lines = spice_lines(netlist_path(SLICE))
     start = lines.index(next(l for l in lines if l.startswith(f".subckt {SLICE} ")))
     end = lines.index(".ends", start)
     assert lines[start].split()[2:] == ("vdd vss rf_p rf_n en trim0 trim1 trim2 trim3 trim4 trim5 "
                                         "ibias out_p out_n").split()
     assert sorted(lines[start + 1:end]) == sorted([
-        "xbias vdd vss ibias en enb pbias plg vb1 vb2 vref iref_dac ed_bias",
-        "xcore vdd vss rf_p rf_n en enb ibias pbias plg vb1 vb2 vref out_p out_n bulk_p bulk_n cm ed_core",
+        "xbias vdd vss ibias en enb pbias plg vb1 vb2 vref iref_dac vcn vcp ed_bias",
+        "xcore vdd vss rf_p rf_n en enb ibias pbias plg vb1 vb2 vref vcn vcp gqp gqn out_p out_n bulk_p bulk_n cm "
+        "ed_core",
         "xdac vdd vss en trim0 trim1 trim2 trim3 trim4 trim5 iref_dac bulk_p bulk_n trim_dac",
+        "xdrive vdd vss rf_p rf_n enb pbias gqp gqn ed_drive",
     ])
 
 

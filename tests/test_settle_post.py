@@ -33,9 +33,10 @@ def wave_ns(points):
     return [(time * 1e-9, vd) for time, vd in points]
 
 
-def lay_out(folder, values_name, wave_name):
+def lay_out(folder, values_name, wave_name, gate_name="settle_gq_wave_ramp.txt"):
     shutil.copy(CASES / values_name, folder / "settle.txt")
     shutil.copy(CASES / wave_name, folder / "settle_wave.txt")
+    shutil.copy(CASES / gate_name, folder / "settle_gq_wave.txt")
 
 
 # Hand calculation on the committed ramp
@@ -259,6 +260,75 @@ def test_bad_wave_fails(wave, message):
         settle_post.figures(values_with(), wave)
 
 
+# Quad gate recovery
+#
+# The committed gate wave rests at 1.0 V, jumps to 1.3 V at 40 ns, and falls through 1.15 V at 100 ns
+# and 1.05 V at 200 ns to 1.0 V at 400 ns. Its mean over 500 ns to 600 ns is 1.0 V, so the band is 0.9 V
+# to 1.1 V. The last point outside, 1.15 V at 100 ns, is above it, so the gate enters at 1.1 V:
+# 100 + 100 x (1.15 - 1.1) / (1.15 - 1.05) = 150 ns, which is 130 ns after t_en.
+# From t_en + 100 ns = 120 ns the gate reads 1.15 - 0.1 x 20 / 100 = 1.13 V, the largest deviation, 13 %.
+
+GATE_SETTLE_NS = 130.0
+GATE_DEV_PCT = 13.0
+
+
+def test_gate_ramp_hand_calculation():
+    wave = read_columns(CASES / "settle_gq_wave_ramp.txt", 2)
+    result = settle_post.gate_figures(wave, 20e-9)
+    print(result)
+    assert result["gq_settle_ns"] == pytest.approx(GATE_SETTLE_NS, abs=1e-6)
+    assert result["gq_dev_pct"] == pytest.approx(GATE_DEV_PCT, abs=1e-9)
+    assert result["gq_final_v"] == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("settle_ns", [99.0, 101.0])
+def test_gate_settle_either_side_of_row(settle_ns):
+    # A fall from 1.3 V at 20 ns to 1.0 V enters the 1.1 V edge at two thirds of its length
+    wave = wave_ns([(0, 1.0), (20, 1.3), (20 + settle_ns * 1.5, 1.0), (600, 1.0)])
+    result = settle_post.gate_figures(wave, 20e-9)
+    print(f"gq_settle_ns {result['gq_settle_ns']:.6f}")
+    assert result["gq_settle_ns"] == pytest.approx(settle_ns, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.06, 0.92), (0.92, 1.06)])
+def test_gate_deviation_takes_the_largest_in_either_order(first, second):
+    wave = wave_ns([(0, 1.0), (20, 1.0), (150, first), (200, 1.0), (250, second), (300, 1.0), (600, 1.0)])
+    result = settle_post.gate_figures(wave, 20e-9)
+    print(result)
+    assert result["gq_dev_pct"] == pytest.approx(8.0, abs=1e-9)
+    assert result["gq_settle_ns"] == 0.0
+
+
+@pytest.mark.parametrize("points, dev_pct", [
+    # A 1.2 V spike over 100 ns to 118 ns lies before the window, which opens at 120 ns
+    ([(0, 1.0), (20, 1.0), (100, 1.0), (110, 1.2), (118, 1.0), (600, 1.0)], 0.0),
+    # The same spike over 121 ns to 124 ns lies inside it
+    ([(0, 1.0), (20, 1.0), (121, 1.0), (122, 1.2), (124, 1.0), (600, 1.0)], 20.0),
+])
+def test_gate_deviation_starts_100_ns_after_enable(points, dev_pct):
+    result = settle_post.gate_figures(wave_ns(points), 20e-9)
+    print(result)
+    assert result["gq_dev_pct"] == pytest.approx(dev_pct, abs=1e-9)
+
+
+def test_gate_below_zero_settles_the_same_way():
+    wave = read_columns(CASES / "settle_gq_wave_ramp.txt", 2)
+    result = settle_post.gate_figures([(time, -value) for time, value in wave], 20e-9)
+    assert result["gq_settle_ns"] == pytest.approx(GATE_SETTLE_NS, abs=1e-6)
+    assert result["gq_dev_pct"] == pytest.approx(GATE_DEV_PCT, abs=1e-9)
+    assert result["gq_final_v"] == pytest.approx(-1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("settle_gq_wave_zero.txt", "mean over 500 ns to 600 ns is 0 V"),
+    ("settle_gq_wave_short.txt", "quad gate: the wave ends at 500 ns, short of 600 ns"),
+])
+def test_bad_gate_wave_fails(name, message):
+    wave = read_columns(CASES / name, 2)
+    with pytest.raises(BenchError, match=message):
+        settle_post.gate_figures(wave, 20e-9)
+
+
 # The script as signoff runs it
 
 
@@ -267,9 +337,10 @@ def test_script_prints_ramp_figures(tmp_path):
     done = run_script(tmp_path)
     print(done.stdout)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines()[:2] == [
+    assert done.stdout.splitlines()[:3] == [
         f"settle_post: reading {tmp_path / 'settle.txt'}",
         f"settle_post: reading {tmp_path / 'settle_wave.txt'}",
+        f"settle_post: reading {tmp_path / 'settle_gq_wave.txt'}",
     ]
     assert printed(done.stdout) == {
         "settle_ns": pytest.approx(SETTLE_NS, abs=1e-6),
@@ -277,7 +348,25 @@ def test_script_prints_ramp_figures(tmp_path):
         "step_mv": pytest.approx(120.0, abs=1e-8),
         "window_error_pct": pytest.approx(WINDOW_ERROR_PCT, abs=1e-8),
         "idd_tone_ua": pytest.approx(252.0, abs=1e-8),
+        "gq_settle_ns": pytest.approx(GATE_SETTLE_NS, abs=1e-6),
+        "gq_dev_pct": pytest.approx(GATE_DEV_PCT, abs=1e-8),
+        "gq_final_v": pytest.approx(1.0, abs=1e-10),
     }
+
+
+@pytest.mark.parametrize("values_name, wave_name, gate_name, message", [
+    ("settle_ramp.txt", "settle_wave_ramp.txt", "settle_gq_wave_garbled.txt", "line 3: expected 2 numbers, found 3"),
+    ("settle_ramp.txt", "settle_wave_ramp.txt", "settle_gq_wave_short.txt", "quad gate: the wave ends at 500 ns"),
+    ("settle_ramp.txt", "settle_wave_ramp.txt", "settle_gq_wave_zero.txt", "its band has no scale"),
+    ("settle_ramp.txt", "settle_wave_ramp.txt", "settle_wave_empty.txt", "holds no rows"),
+])
+def test_script_fails_on_bad_gate_wave(tmp_path, values_name, wave_name, gate_name, message):
+    lay_out(tmp_path, values_name, wave_name, gate_name)
+    done = run_script(tmp_path)
+    print(f"{gate_name}: {done.stderr.strip()}")
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert "gq_settle_ns" not in done.stdout and "settle_ns" not in done.stdout
 
 
 @pytest.mark.parametrize("values_name, wave_name, message", [
@@ -303,7 +392,7 @@ def test_script_fails_on_bad_case(tmp_path, values_name, wave_name, message):
     assert "settle_ns" not in done.stdout
 
 
-@pytest.mark.parametrize("missing", ["settle.txt", "settle_wave.txt"])
+@pytest.mark.parametrize("missing", ["settle.txt", "settle_wave.txt", "settle_gq_wave.txt"])
 def test_script_fails_without_a_file(tmp_path, missing):
     lay_out(tmp_path, "settle_ramp.txt", "settle_wave_ramp.txt")
     (tmp_path / missing).unlink()

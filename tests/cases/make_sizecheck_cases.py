@@ -56,6 +56,24 @@ core_rdeg_l 200
 core_cff_w 1.5
 core_cff_l 2
 core_cdeg_w 6
+core_casn_w 20
+core_casn_l 0.18
+core_casn_nf 4
+core_casp_w 12
+core_casp_l 0.2
+core_casp_nf 2
+core_casd_w 2.1
+drive_rb_l 11
+drive_pair_w 48
+drive_pair_l 0.3
+drive_pair_nf 8
+drive_tail_m 20
+drive_sw_w 16
+drive_sw_l 0.18
+drive_sw_nf 2
+drive_rl_l 7
+drive_cq_w 4
+drive_cq_l 9
 core_cdeg_l 5
 bias_pref_m 3
 bias_rep_sw_w 6.1
@@ -66,6 +84,8 @@ bias_m1_rep_w 2.7
 bias_load_rep_w 4.4
 bias_rd_l 40
 bias_rt_l 20
+bias_rkn_l 45
+bias_rkp_l 30
 bias_vref_top_l 110
 bias_vref_bot_l 220
 bias_vref_sw_w 0.84
@@ -76,8 +96,8 @@ bias_kick_w 5
 bias_kick_l 7""".splitlines())
 
 SIZES_NOTE = [
-    "# Made-up sizes of ed_core and ed_bias for tests/test_schematic_sizes.py: the",
-    "# core_ and bias_ netlists in this folder were written for these numbers. Not the design's sizes.",
+    "# Made-up sizes of ed_core, ed_bias and ed_drive for tests/test_schematic_sizes.py: the",
+    "# core_, bias_ and drive_ netlists in this folder were written for these numbers. Not the design's sizes.",
 ]
 
 

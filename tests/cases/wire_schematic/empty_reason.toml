@@ -1,0 +1,5 @@
+[[net]]
+cell = "core"
+net = "na"
+cap_ff = 15
+reason = "  "

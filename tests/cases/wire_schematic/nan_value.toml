@@ -1,0 +1,5 @@
+[[net]]
+cell = "core"
+net = "na"
+cap_ff = nan
+reason = "not finite"

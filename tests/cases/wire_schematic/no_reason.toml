@@ -1,0 +1,4 @@
+[[net]]
+cell = "core"
+net = "na"
+cap_ff = 15

@@ -31,11 +31,11 @@ Each device uses the sizes named in its kind column from `design/sizes.tcl`. A t
 | device | kind | drain | gate | source | bulk | count |
 |---|---|---|---|---|---|---|
 | `MR` reference diode | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `ibias` | `ibias` | `vss` | `vss` | 1 |
-| `MN1` mirror | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `pbias` | `ibias` | `vss` | `vss` | m = `bias_pref_m` |
+| `MN1` mirror | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `vcp` | `ibias` | `vss` | `vss` | m = `bias_pref_m` |
 | `MN2` mirror | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `plg` | `ibias` | `vss` | `vss` | 1 |
 | `MPRS` bleed switch copy | pfet_01v8, `bias_rep_sw_w` / `core_bleed_sw_l` | `pbs` | `vss` | `vdd` | `vdd` | 1 |
 | `MPR` pMOS diode | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `pbias` | `pbias` | `pbs` | `vdd` | m = `bias_pref_m` |
-| `MP1` mirror | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `vb1` | `pbias` | `pbs` | `vdd` | 1 |
+| `MP1` mirror | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `vcn` | `pbias` | `pbs` | `vdd` | 1 |
 | `MP2` mirror | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `vb2` | `pbias` | `pbs` | `vdd` | 1 |
 | `MPD` DAC reference | pfet_01v8, `bias_iref_w` / `bias_iref_l` | `iref_dac` | `pbias` | `pbs` | `vdd` | 1 |
 | `MRQ` quad replica | nfet_01v8, `bias_quad_rep_w` / `core_quad_l`, nf = `core_quad_nf` | `vb2` | `vb2` | `ar` | `vss` | 1 |
@@ -49,6 +49,8 @@ Each device uses the sizes named in its kind column from `design/sizes.tcl`. A t
 | `MRS` divider switch | nfet_01v8, `bias_vref_sw_w` / `core_cmfb_sw_l` | `vrb` | `en` | `vss` | `vss` | 1 |
 | `MIN` enable inverter | nfet_01v8, `bias_inv_wn` / `bias_inv_l` | `enb` | `en` | `vss` | `vss` | 1 |
 | `MIP` enable inverter | pfet_01v8, `bias_inv_wp` / `bias_inv_l` | `enb` | `en` | `vdd` | `vdd` | 1 |
+| `RKP` pMOS cascode gate drop | res_high_po_0p35, `bias_rkp_l` | `pbias` to `vcp` | | | body `vss` | 1 |
+| `RKN` nMOS cascode gate rise | res_high_po_0p35, `bias_rkn_l` | `vcn` to `vb1` | | | body `vss` | 1 |
 
 `MPRS` has its gate on `vss` and is always on. It stands in for the core's bleed switch `MBS`, so that `pbs` sits at about the voltage of the core's node `bls`.
 

@@ -41,26 +41,29 @@ Each device uses the sizes named in its kind column from `design/sizes.tcl`. A t
 |---|---|---|---|---|---|---|
 | `CP1` coupler | pfet_01v8, `core_cc_w` / `core_cc_l` | `g1p` | `rf_p` | `g1p` | `g1p` | 1 |
 | `CN1` coupler | pfet_01v8, `core_cc_w` / `core_cc_l` | `g1n` | `rf_n` | `g1n` | `g1n` | 1 |
-| `CPQ` coupler | pfet_01v8, `core_cc_w` / `core_cc_l` | `gqp` | `rf_p` | `gqp` | `gqp` | 1 |
-| `CNQ` coupler | pfet_01v8, `core_cc_w` / `core_cc_l` | `gqn` | `rf_n` | `gqn` | `gqn` | 1 |
 | `RB1P` gate bias | res_high_po_0p35, `core_rb_l` | `vb1` to `g1p` | | | body `vss` | 1 |
 | `RB1N` gate bias | res_high_po_0p35, `core_rb_l` | `vb1` to `g1n` | | | body `vss` | 1 |
 | `RBQP` gate bias | res_high_po_0p35, `core_rb_l` | `vb2` to `gqp` | | | body `vss` | 1 |
 | `RBQN` gate bias | res_high_po_0p35, `core_rb_l` | `vb2` to `gqn` | | | body `vss` | 1 |
-| `M1` input pair | nfet_01v8, `core_m1_w` / `core_m1_l`, nf = `core_m1_nf` | `na` | `g1p` | `tail` | `vss` | 1 |
-| `M2` input pair | nfet_01v8, `core_m1_w` / `core_m1_l`, nf = `core_m1_nf` | `nb` | `g1n` | `tail` | `vss` | 1 |
+| `M1` input pair | nfet_01v8, `core_m1_w` / `core_m1_l`, nf = `core_m1_nf` | `da` | `g1p` | `tail` | `vss` | 1 |
+| `M2` input pair | nfet_01v8, `core_m1_w` / `core_m1_l`, nf = `core_m1_nf` | `db` | `g1n` | `tail` | `vss` | 1 |
 | `MTS` tail switch | nfet_01v8, `core_tail_sw_w` / `core_tail_sw_l`, nf = `core_tail_sw_nf` | `tail` | `en` | `ts` | `vss` | 1 |
 | `MT` tail source | nfet_01v8, `core_unit_n_w` / `core_unit_n_l` | `ts` | `nbias` | `vss` | `vss` | m = `core_tail_m` |
+| `MKNA` input cascode | nfet_01v8, `core_casn_w` / `core_casn_l`, nf = `core_casn_nf` | `na` | `vcn` | `da` | `vss` | 1 |
+| `MKNB` input cascode | nfet_01v8, `core_casn_w` / `core_casn_l`, nf = `core_casn_nf` | `nb` | `vcn` | `db` | `vss` | 1 |
+| `MKPA` bleed cascode | pfet_01v8, `core_casp_w` / `core_casp_l`, nf = `core_casp_nf` | `na` | `vcp` | `pa` | `vdd` | 1 |
+| `MKPB` bleed cascode | pfet_01v8, `core_casp_w` / `core_casp_l`, nf = `core_casp_nf` | `nb` | `vcp` | `pb` | `vdd` | 1 |
+| `MKD` diode cascode | pfet_01v8, `core_casd_w` / `core_casp_l` | `vbc` | `vcp` | `md` | `vdd` | 1 |
 | `M3` quad | nfet_01v8, `core_quad_w` / `core_quad_l`, nf = `core_quad_nf` | `na` | `gqp` | `out_n` | `vss` | 1 |
 | `M4` quad | nfet_01v8, `core_quad_w` / `core_quad_l`, nf = `core_quad_nf` | `na` | `gqn` | `out_p` | `vss` | 1 |
 | `M5` quad | nfet_01v8, `core_quad_w` / `core_quad_l`, nf = `core_quad_nf` | `nb` | `gqn` | `out_n` | `vss` | 1 |
 | `M6` quad | nfet_01v8, `core_quad_w` / `core_quad_l`, nf = `core_quad_nf` | `nb` | `gqp` | `out_p` | `vss` | 1 |
 | `MBS` bleed switch | pfet_01v8, `core_bleed_sw_w` / `core_bleed_sw_l`, nf = `core_bleed_sw_nf` | `bls` | `enb` | `vdd` | `vdd` | 1 |
-| `MBA` bleed source | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `na` | `pbias` | `bls` | `vdd` | m = `core_bleed_m` |
-| `MBB` bleed source | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `nb` | `pbias` | `bls` | `vdd` | m = `core_bleed_m` |
-| `MCA` bleed control | pfet_01v8, `core_ctl_w` / `core_ctl_l` | `na` | `vbc` | `bls` | `vdd` | m = `core_ctl_m` |
-| `MCB` bleed control | pfet_01v8, `core_ctl_w` / `core_ctl_l` | `nb` | `vbc` | `bls` | `vdd` | m = `core_ctl_m` |
-| `MD` control diode | pfet_01v8, `core_ctl_w` / `core_ctl_l` | `vbc` | `vbc` | `bls` | `vdd` | m = `core_ctl_ref_m` |
+| `MBA` bleed source | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `pa` | `pbias` | `bls` | `vdd` | m = `core_bleed_m` |
+| `MBB` bleed source | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `pb` | `pbias` | `bls` | `vdd` | m = `core_bleed_m` |
+| `MCA` bleed control | pfet_01v8, `core_ctl_w` / `core_ctl_l` | `pa` | `vbc` | `bls` | `vdd` | m = `core_ctl_m` |
+| `MCB` bleed control | pfet_01v8, `core_ctl_w` / `core_ctl_l` | `pb` | `vbc` | `bls` | `vdd` | m = `core_ctl_m` |
+| `MD` control diode | pfet_01v8, `core_ctl_w` / `core_ctl_l` | `md` | `vbc` | `bls` | `vdd` | m = `core_ctl_ref_m` |
 | `M7` load | pfet_01v8, `core_load_w` / `core_load_l`, nf = `core_load_nf` | `out_n` | `plg` | `vdd` | `bulk_n` | 1 |
 | `M8` load | pfet_01v8, `core_load_w` / `core_load_l`, nf = `core_load_nf` | `out_p` | `plg` | `vdd` | `bulk_p` | 1 |
 | `RCMP` common-mode sense | res_high_po_0p35, `core_rcm_l` | `out_p` to `cm` | | | body `vss` | 1 |
