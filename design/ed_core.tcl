@@ -14,27 +14,50 @@ foreach name {core_load_nf core_m1_nf} {
 if {$core_rcm_l % 100} {error "ed_core: core_rcm_l $core_rcm_l um is no multiple of 100 um, the two 50 um strips a resistor has in each ABBA group"}
 if {$core_rcm_l % 200} {error "ed_core: core_rcm_l $core_rcm_l um gives an odd count of ABBA groups, and the Rcm array mirrors its halves"}
 if {$core_rdeg_l % 10} {error "ed_core: core_rdeg_l $core_rdeg_l um is no multiple of the 10 um strips"}
-if {$core_bleed_m % 4} {error "ed_core: core_bleed_m $core_bleed_m is no multiple of 4, the units of an ABBA group"}
+if {$core_bleed_m % 2} {error "ed_core: core_bleed_m $core_bleed_m is odd, and the two bleed rows mirror each other"}
+foreach name {core_casn_nf core_casp_nf core_tail_sw_nf core_bleed_sw_nf} {
+    if {![string is integer -strict [set $name]] || [set $name] < 1} {error "ed_core: $name [set $name] is no finger count"}
+}
 set groups {}
 
-# Draw the quad's source nodes and the outputs light: metal1 only at the foot of each column
-# and narrow bars only over their own columns. Drains can afford the local interconnect's
-# resistance, so only the quad's own source columns keep full straps below.
-set eu::light {na nb out_p out_n}
+# Draw the signal nodes light: metal1 only at the foot of each column and narrow bars only
+# over their own columns. Drains can afford the local interconnect's resistance, so only
+# the quad's own source columns keep full straps below.
+set eu::light {na nb da db pa pb out_p out_n}
 
-# Tail units, with the CMFB tails and the remainder in a top row
-set tail_rows [expr {$core_tail_m / 10}]
-set rest [expr {$core_tail_m - $tail_rows * 10}]
-if {$rest % 2 || $core_cmfb_tail_m % 2} {error "ed_core: the top tail row needs even counts, not $rest and $core_cmfb_tail_m"}
-set order [lrepeat [expr {$tail_rows * 10}] ts]
+# Let the short switch and cascode fingers share diffusion with their gate pads joined
+set eu::bridged {en enb vcn vcp}
+
+# Fold a device into nf fingers on one gate, its outer net on both ends
+proc fold {gate outer inner nf} {
+    set fingers {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend fingers [expr {$k % 2 ? [list $gate $inner $outer] : [list $gate $outer $inner]}]
+    }
+    return $fingers
+}
+
+# Mirror a row of fingers left to right
+proc mirrored {fingers} {
+    return [lmap finger [lreverse $fingers] {lassign $finger gate left right; list $gate $right $left}]
+}
+
+# Tail units in rows of 8, the top row holding the CMFB tails and the remainder
+set per_row 8
+set tail_rows [expr {$core_tail_m / $per_row}]
+set rest [expr {$core_tail_m - $tail_rows * $per_row}]
+if {$rest % 2 || $core_cmfb_tail_m % 2 || $rest + 2 * $core_cmfb_tail_m > $per_row} {
+    error "ed_core: the top tail row of $per_row units needs even counts that fit, not $rest and twice $core_cmfb_tail_m"
+}
+set order [lrepeat [expr {$tail_rows * $per_row}] ts]
 set half_row [concat [lrepeat [expr {$core_cmfb_tail_m / 2}] ta] [lrepeat [expr {$core_cmfb_tail_m / 2}] tb] [lrepeat [expr {$rest / 2}] ts]]
 set order [concat $order $half_row [lreverse $half_row]]
-lappend groups tail [eu::mirror ed_core_tail nfet [half $core_unit_n_w] $core_unit_n_l 10 $order nbias vss vss 0]
+lappend groups tail [eu::mirror ed_core_tail nfet [half $core_unit_n_w] $core_unit_n_l $per_row $order nbias vss vss 0]
 
-# Tail and CMFB enable switches
-set fingers [lrepeat $core_tail_sw_nf [list en tail ts]]
+# Tail and CMFB enable switches, the tail switch with ts on the outer columns
+set fingers [fold en ts tail $core_tail_sw_nf]
 lappend groups switch [eu::rows ed_core_switch nfet [list \
-    [list ts [expr {$core_tail_sw_w / $core_tail_sw_nf}] $core_tail_sw_l $fingers] \
+    [list ts [expr {$core_tail_sw_w / double($core_tail_sw_nf)}] $core_tail_sw_l $fingers] \
     [list cs $core_cmfb_sw_w $core_cmfb_sw_l {{en csa ta} {en csb tb}}]] vss 0]
 
 # CMFB pair and its degeneration
@@ -46,28 +69,12 @@ lappend groups rdeg [eu::reschain ed_core_rdeg 10 $strips {deg {csa csb}} vss]
 # Capacitor across the degeneration, in its own n-well on csa
 lappend groups cdg [eu::rows ed_core_cdg pfet [list [list cd $core_cdeg_w $core_cdeg_l {{csb csa csa}}]] csa 0]
 
-# Input pair, with the tail bar between the drain bars to keep na and nb apart
-if {$core_m1_nf % 4} {error "ed_core: core_m1_nf $core_m1_nf does not fill whole ABBA groups"}
-lappend groups in [eu::ccpair ed_core_in nfet [expr {$core_m1_w / $core_m1_nf}] $core_m1_l [string repeat ABBA [expr {$core_m1_nf / 4}]] \
-    {sa tail sb tail da na db nb ga g1p gb g1n bulk vss} 0 {na tail nb vss}]
-
-# Quad, each cross-coupled pair common-centroid in four fingers, and the nMOS output short.
-# The source nodes share the nearest track, na under its own pair and nb under the other.
-set quad [concat {{vss vss vss}} \
-    [eu::cc_fingers ABBA {sa na sb na da out_n ga gqp db out_p gb gqn}] \
-    [eu::cc_fingers ABBA {sa nb sb nb da out_p ga gqp db out_n gb gqn}] {{vss vss vss}}]
-# Strap the quad sources in full, because some 70 ohm of local interconnect in series with
-# each would cost about 0.15 dB, and the C-only extraction would not show it
-set eu::strapped {na nb}
-lappend groups quad [eu::rows ed_core_quad nfet [list \
-    [list q [expr {$core_quad_w / 4.0}] $core_quad_l $quad {{na nb} out_n out_p vss}] \
-    [list sn $core_short_w $core_short_l {{enb out_p out_n}}]] vss 0]
-set eu::strapped {}
-
-# Bleeding and its switch in one n-well on vdd, and the pMOS output short in another
-set bleed_row [string map {A na B nb} [split [string repeat ABBA [expr {$core_bleed_m / 2}]] ""]]
+# Bleeding with its switch, the control row and the diode's cascode in one n-well on vdd
+set bleed_row [string map {A pa B pb} [split [string repeat ABBA [expr {$core_bleed_m / 2}]] ""]]
 if {$core_ctl_m != 7 || $core_ctl_ref_m != 2} {error "ed_core: the control row holds 7 units a side and 2 reference units, not $core_ctl_m and $core_ctl_ref_m"}
-set ctl_order {na nb na nb nb na na vbc vbc nb nb na na nb na nb}
+set ctl_order {pa pb pa pb pb pa pa md md pb pb pa pa pb pa pb}
+
+# Draw each control unit as two fingers round its drain
 proc units {gate source order} {
     set fingers {}
     foreach net $order {lappend fingers [list $gate $source $net] [list $gate $net $source]}
@@ -85,15 +92,65 @@ proc single_units {gate source order} {
     return $fingers
 }
 
-# Draw the bleed units as single fingers like their pbias reference in ed_bias
+# Draw the bleed units as single fingers like their pbias reference in ed_bias. The rows
+# run from the switch up to the fixed units, so that pa and pb leave from the top.
 set rows [list \
-    [list bs [expr {$core_bleed_sw_w / $core_bleed_sw_nf}] $core_bleed_sw_l [lrepeat $core_bleed_sw_nf {enb vdd bls}]]]
+    [list bs [expr {$core_bleed_sw_w / double($core_bleed_sw_nf)}] $core_bleed_sw_l [fold enb vdd bls $core_bleed_sw_nf]] \
+    [list kd $core_casd_w $core_casp_l {{vcp md vbc}}] \
+    [list c [half $core_ctl_w] $core_ctl_l [units vbc bls $ctl_order] {pa bls pb md}]]
 for {set k 0} {$k < 2} {incr k} {
     set part [lrange $bleed_row [expr {$k * $core_bleed_m}] [expr {($k + 1) * $core_bleed_m - 1}]]
-    lappend rows [list b$k $core_unit_p_w $core_unit_p_l [single_units pbias bls $part] [lindex {{na bls nb} {nb bls na}} $k]]
+    lappend rows [list b$k $core_unit_p_w $core_unit_p_l [single_units pbias bls $part] [lindex {{pa bls pb} {pb bls pa}} $k]]
 }
-lappend rows [list c [half $core_ctl_w] $core_ctl_l [units vbc bls $ctl_order] {na bls nb vbc}]
 lappend groups bleed [eu::rows ed_core_bleed pfet $rows vdd 0]
+
+# Input pair, with the tail bar between the drain bars to keep da and db apart
+if {$core_m1_nf % 4} {error "ed_core: core_m1_nf $core_m1_nf does not fill whole ABBA groups"}
+lappend groups in [eu::ccpair ed_core_in nfet [expr {$core_m1_w / $core_m1_nf}] $core_m1_l [string repeat ABBA [expr {$core_m1_nf / 4}]] \
+    {sa tail sb tail da da db db ga g1p gb g1n bulk vss} 0 {da tail db vss}]
+
+# pMOS cascodes of the bleeding, in their own n-well on vdd right below the quad
+set fingers [fold vcp pa na $core_casp_nf]
+set fingers [concat $fingers [string map {pa pb na nb} [mirrored $fingers]]]
+lappend groups casp [eu::rows ed_core_casp pfet [list \
+    [list kp [expr {$core_casp_w / double($core_casp_nf)}] $core_casp_l $fingers {{na nb} {pa pb}}]] vdd 0]
+
+# List the fingers of one cross-coupled pair of the quad, each device in nf single fingers
+# on the source node, ABBA along the row and the first drain on both ends
+proc quad_pair {source first gate_first second gate_second nf} {
+    set columns {}
+    for {set k 0} {$k <= 2 * $nf} {incr k} {
+        lappend columns [expr {$k % 2 ? $source : ($k / 2 % 2 ? $second : $first)}]
+    }
+    set fingers {}
+    foreach left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
+        set gate [expr {$first in [list $left $right] ? $gate_first : $gate_second}]
+        lappend fingers [list $gate $left $right]
+    }
+    return $fingers
+}
+
+# nMOS cascodes, quad and output short in one ring, the cascodes at the bottom next to the
+# pMOS cascodes. The quad's devices are drawn in the schematic's fingers, like their replica
+# in ed_bias, and each cross-coupled pair is common-centroid. The source nodes share the
+# nearest track, na under its own pair and nb under the other, and a dummy between the
+# pairs keeps their outer columns apart.
+if {$core_quad_nf % 2} {error "ed_core: core_quad_nf $core_quad_nf is odd, and each quad pair runs ABBA"}
+set fingers [fold vcn da na $core_casn_nf]
+set fingers [concat $fingers [string map {da db na nb} [mirrored $fingers]]]
+set quad [concat {{vss vss vss}} [quad_pair na out_n gqp out_p gqn $core_quad_nf] {{vss vss vss}} \
+    [quad_pair nb out_p gqp out_n gqn $core_quad_nf] {{vss vss vss}}]
+
+# Strap the quad sources in full, because some 70 ohm of local interconnect in series with
+# each would cost about 0.15 dB, and the C-only extraction would not show it
+set eu::strapped {na nb}
+lappend groups quad [eu::rows ed_core_quad nfet [list \
+    [list kn [expr {$core_casn_w / double($core_casn_nf)}] $core_casn_l $fingers {{na nb} {da db}}] \
+    [list q [expr {$core_quad_w / double($core_quad_nf)}] $core_quad_l $quad {{na nb} out_n out_p vss}] \
+    [list sn $core_short_w $core_short_l {{enb out_p out_n}}]] vss 0]
+set eu::strapped {}
+
+# pMOS output short in an n-well on vdd
 lappend groups short [eu::rows ed_core_short pfet [list [list sp $core_short_w $core_short_l {{en out_p out_n}}]] vdd 0]
 
 # Loads, each in its own well
@@ -113,22 +170,25 @@ lappend groups rcm [eu::reschain ed_core_rcm 50 $strips {rp {cm out_p} rn {out_n
 lappend groups rb [eu::reschain ed_core_rb $core_rb_l {dummy rb1p rbqp rbqn rb1n dummy} \
     {rb1p {vb1 g1p} rb1n {vb1 g1n} rbqp {vb2 gqp} rbqn {vb2 gqn}} vss]
 
-# Couplers, pMOS accumulation capacitors each in its own well on its gate node
+# Input couplers, pMOS accumulation capacitors each in its own well on its gate node
 lappend groups cin [eu::isopair ed_core_cin $core_cc_w $core_cc_l 1 \
     {sa g1p da g1p ga rf_p bulka g1p sb g1n db g1n gb rf_n bulkb g1n}]
-lappend groups cq [eu::isopair ed_core_cq $core_cc_w $core_cc_l 1 \
-    {sa gqp da gqp ga rf_p bulka gqp sb gqn db gqn gb rf_n bulkb gqn}]
 
 # Stack the groups with the bleeding below the input pair, so that the output nets
 # run only from the quad to the sense resistors
 set stacked {}
-foreach name {tail switch cmfb rdeg cdg bleed in quad short load cf rcm rb cin cq} {
+foreach name {tail switch cmfb rdeg cdg bleed in casp quad short load cf rcm rb cin} {
     lappend stacked $name [dict get $groups $name]
 }
-set axis [eu::stack ed_core $stacked {cdg bleed short load cf cin cq}]
-eu::trunks $axis {{ta tb} {csa csb} {na nb} {- -} {out_n out_p} {- -} {bulk_n bulk_p} {gqp gqn} {g1p g1n} {rf_p rf_n}} \
-    {vss vdd tail ts vbc cm vref en enb nbias pbias plg vb1 vb2 bls} \
-    {vdd vss rf_p rf_n en enb nbias pbias plg vb1 vb2 vref out_p out_n bulk_p bulk_n cm}
+set axis [eu::stack ed_core $stacked {cdg bleed casp short load cf cin}]
+
+# Run the cascode nodes next to the axis over their own columns, so that their bars need no
+# lengthening, with vcp between them. The list is mirrored about vcp, so that pa, na and da
+# face pb, nb and db. Two empty tracks keep the quad gates' trunks off the input gates',
+# which run beside them for some 120 um.
+eu::trunks $axis {{- -} {out_n out_p} {- -} {ta tb} {csa csb} {bulk_n bulk_p} {gqp gqn} {- -} {- -} {g1p g1n} {rf_p rf_n}} \
+    {vb2 plg pbias vss vdd cm en enb md da na pa vcp pb nb db vcn tail vbc vref ts nbias bls vb1 -} \
+    {vdd vss rf_p rf_n en enb nbias pbias plg vb1 vb2 vref vcn vcp gqp gqn out_p out_n bulk_p bulk_n cm}
 
 # Write the layout
 eu::write_wires [file join $out gds ed_core.wires]

@@ -8,6 +8,9 @@ namespace eval eu {
     variable bar_pitch 0.6
     variable light {}
     variable strapped {}
+    # Gate nets whose neighbouring fingers may share diffusion below L = 0.25 um, with their
+    # gate pads joined into one
+    variable bridged {}
 }
 
 # Give a length in microns, snapped to the 5 nm grid

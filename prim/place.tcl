@@ -5,15 +5,16 @@ namespace eval eu {
     variable wires {}
 }
 
-# Place a built cell with its origin at (x, y) and record its bars in the cell being edited
+# Place a built cell with its origin at (x, y) and record its bars in the cell being edited,
+# each with the columns that drop onto it when it is narrow
 proc eu::place {cell info x y} {
     variable placed
     box values [iu $x] [iu $y] [iu $x] [iu $y]
     getcell $cell child 0 0
     dict for {net list} [dict get $info bars] {
         foreach bar $list {
-            lassign $bar by xa xb
-            lappend placed [list $net [expr {$y + $by}] [expr {$x + $xa}] [expr {$x + $xb}]]
+            lassign $bar by xa xb columns
+            lappend placed [list $net [expr {$y + $by}] [expr {$x + $xa}] [expr {$x + $xb}] [lmap column $columns {expr {$x + $column}}]]
         }
     }
 }
@@ -30,6 +31,11 @@ proc eu::trunk {net x} {
         if {[set other [blocker $net $y {*}$reach]] ne ""} {error "trunk: the bar of $net at y $y would run into a bar of $other"}
         if {$x - 0.2 < $xa} {rect m2 [expr {$x - 0.2}] [expr {$y - 0.16}] $xa [expr {$y + 0.16}]}
         if {$x + 0.2 > $xb} {rect m2 $xb [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]}
+
+        # Join the via's pad to the pad of a nearby column on a narrow bar, so that no notch is left between them
+        foreach column [lindex $bar 4] {
+            if {abs($column - $x) < 0.7} {rect m2 [expr {min($column, $x)}] [expr {$y - 0.16}] [expr {max($column, $x)}] [expr {$y + 0.16}]}
+        }
         via2 $x $y
         wire $net via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         lappend ys $y

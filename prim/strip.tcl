@@ -32,19 +32,27 @@ proc eu::footed {net} {
     return [expr {$net in $light && $net ni $strapped}]
 }
 
+# Tell whether a finger shares its left column with the right column of the finger before it.
+# Below L = 0.25 um the gate contacts of neighbours would lie closer than the poly spacing,
+# so there only fingers on one bridged gate net share, and their gate pads are joined.
+proc eu::shares {l before finger} {
+    variable bridged
+    if {![llength $before]} {return 0}
+    lassign $before gate_before - right_before
+    lassign $finger gate left
+    if {$left ne $right_before} {return 0}
+    return [expr {$l >= 0.25 || ($gate eq $gate_before && $gate in $bridged)}]
+}
+
 # Width of the diffusion that eu::strip draws for these fingers
 proc eu::strip_width {l fingers} {
-    set share [expr {$l >= 0.25}]
     set width [expr {$l + 0.58}]
-    set previous ""
-    set k 0
+    set before {}
     foreach finger $fingers {
-        lassign $finger gate left right
-        if {$k > 0} {
-            set width [expr {$width + ($share && $left eq $previous ? $l + 0.29 : $l + 0.58 + 0.27)}]
+        if {[llength $before]} {
+            set width [expr {$width + ([shares $l $before $finger] ? $l + 0.29 : $l + 0.58 + 0.27)}]
         }
-        set previous $right
-        incr k
+        set before $finger
     }
     return $width
 }
@@ -63,17 +71,17 @@ proc eu::strip {kind prefix w l x y fingers} {
     if {$l < 0.15} {error "strip: gate length $l um is below the kit's 0.15 um"}
     if {$l > 100} {error "strip: gate length $l um is above 100 um"}
     if {![llength $fingers]} {error "strip: no finger is given"}
-    set share [expr {$l >= 0.25}]
     set cols {}
     set pads {}
-    set previous ""
+    set before {}
     set xf $x
     set k 0
     foreach finger $fingers {
         if {[llength $finger] != 3} {error "strip: finger '$finger' needs a gate, a left and a right net"}
         lassign $finger gate left right
+        set shared [shares $l $before $finger]
         if {$k > 0} {
-            if {$share && $left eq $previous} {
+            if {$shared} {
                 set xf [expr {$xf + $l + 0.29}]
             } else {
                 set xf [expr {$xf + $l + 0.58 + 0.27}]
@@ -85,19 +93,33 @@ proc eu::strip {kind prefix w l x y fingers} {
             lappend cols [list $c0 $left]
         }
         lappend cols [list $c1 $right]
+        if {$shared && $l < 0.25} {bridge [lindex $pads end] [dict get $dev pad]}
         lappend pads [concat [dict get $dev pad] [list $gate]]
-        set previous $right
+        set before $finger
         incr k
     }
     set x1 [expr {$xf + $l + 0.58}]
     return [dict create cols $cols pads $pads y0 $y y1 [expr {$y + $w}] x0 $x x1 $x1]
 }
 
+# Join the gate pads of two neighbouring short fingers in poly, local interconnect and metal1,
+# each layer at the height of the kit's own pad, so that their contacts merge into one
+proc eu::bridge {one other} {
+    lassign $one x0 y0
+    lassign $other - - x1 y1
+    set xa [expr {($x0 + [lindex $one 2]) / 2.0}]
+    set xb [expr {($x1 + [lindex $other 0]) / 2.0}]
+    rect poly $xa [expr {$y0 - 0.05}] $xb [expr {$y1 + 0.05}]
+    rect li $xa [expr {$y0 + 0.03}] $xb [expr {$y1 - 0.03}]
+    rect m1 $x0 $y0 $x1 $y1
+}
+
 # Route a strip: columns down to metal2 bars below it and gate pads up to metal2 bars
 # above it, one bar a net in the order given, each bar running from xa to xb. A track
 # below may hold several light nets side by side. A light net's bar and drops are drawn at
 # the least width, its bar covers only its own columns, and the trunk above lengthens it.
-# Returns the bars as a dict of net to {y xa xb} lists, and the lowest and highest bar edge.
+# Returns the bars as a dict of net to {y xa xb} lists, a light net's with its columns' x
+# as a fourth item, and the lowest and highest bar edge.
 proc eu::channels {strip below above xa xb} {
     variable bar_pitch
     variable light
@@ -108,6 +130,7 @@ proc eu::channels {strip below above xa xb} {
     # Find each column net's track and the span of its columns
     set track_of [dict create]
     set span [dict create]
+    set drops [dict create]
     set k 0
     foreach track $below {
         foreach net $track {
@@ -125,6 +148,7 @@ proc eu::channels {strip below above xa xb} {
         } else {
             dict set span $net [list [expr {$x - 0.16}] [expr {$x + 0.16}]]
         }
+        dict lappend drops $net $x
         set yb [expr {$y_low - [dict get $track_of $net] * $pitch}]
         set top [dict get $strip y0]
 
@@ -136,11 +160,16 @@ proc eu::channels {strip below above xa xb} {
         via1 $x $yb
     }
     set y_high 0
+    set last_drop {}
     foreach pad [dict get $strip pads] {
         lassign $pad p0 p1 p2 p3 net
         set k [lsearch -exact $above $net]
         if {$k < 0} {error "channels: gate net $net has no bar above the strip"}
         set x [expr {($p0 + $p2) / 2.0}]
+
+        # Skip a pad bridged to the one before it when their via pads would lie too close
+        if {[llength $last_drop] && [lindex $last_drop 0] eq $net && $x - [lindex $last_drop 1] < 0.46} continue
+        set last_drop [list $net $x]
         set yb [expr {$p3 + 0.35 + $k * $pitch}]
         rect m1 [expr {$x - 0.115}] $p1 [expr {$x + 0.115}] $yb
         rect m1 $p0 $p1 $p2 $p3
@@ -159,14 +188,18 @@ proc eu::channels {strip below above xa xb} {
             }
             lassign $ends x0 x1
             rect m2 $x0 [expr {$yb - $half}] $x1 [expr {$yb + $half}]
-            dict lappend bars $net [list $yb $x0 $x1]
+            if {$net in $light} {
+                dict lappend bars $net [list $yb $x0 $x1 [dict get $drops $net]]
+            } else {
+                dict lappend bars $net [list $yb $x0 $x1]
+            }
         }
         incr k
     }
 
     # Keep the bars that share a track a metal2 spacing apart
     foreach track $below {
-        set pieces [lsort -real -index 1 [lmap net $track {concat [lindex [dict get $bars $net] end] [list $net]}]]
+        set pieces [lsort -real -index 1 [lmap net $track {concat [lrange [lindex [dict get $bars $net] end] 0 2] [list $net]}]]
         foreach one [lrange $pieces 0 end-1] other [lrange $pieces 1 end] {
             if {[lindex $other 1] - [lindex $one 2] < 0.14} {error "channels: bars of [lindex $one 3] and [lindex $other 3] overlap on one track"}
         }

@@ -37,8 +37,14 @@ REFUSED = [
     ("ed_core", {"core_load_nf": 3}, "core_load_nf 3 is odd"),
     ("ed_core", {"core_rcm_l": 1050}, "core_rcm_l 1050 um is no multiple of 100 um"),
     ("ed_core", {"core_rdeg_l": 55}, "core_rdeg_l 55 um is no multiple of the 10 um strips"),
-    ("ed_core", {"core_bleed_m": 14}, "core_bleed_m 14 is no multiple of 4"),
-    ("ed_core", {"core_tail_m": 53}, "the top tail row needs even counts, not 3 and 2"),
+    ("ed_core", {"core_bleed_m": 7}, "core_bleed_m 7 is odd"),
+    ("ed_core", {"core_tail_m": 29}, "the top tail row of 8 units needs even counts that fit, not 5 and twice 2"),
+    ("ed_core", {"core_tail_m": 30}, "the top tail row of 8 units needs even counts that fit, not 6 and twice 2"),
+    ("ed_core", {"core_cmfb_tail_m": 3}, "the top tail row of 8 units needs even counts that fit, not 4 and twice 3"),
+    ("ed_core", {"core_quad_nf": 3}, "core_quad_nf 3 is odd, and each quad pair runs ABBA"),
+    ("ed_core", {"core_casn_nf": 0}, "core_casn_nf 0 is no finger count"),
+    ("ed_core", {"core_casp_nf": 2.5}, "core_casp_nf 2.5 is no finger count"),
+    ("ed_core", {"core_casn_l": 0.14}, "gate length 0.14 um is below the kit's 0.15 um"),
     ("ed_core", {"core_ctl_m": 6}, "holds 7 units a side and 2 reference units, not 6 and 2"),
     ("ed_core", {"core_m1_l": 0.2}, "gate length 0.2 um is below 0.25 um"),
     ("ed_core", {"core_m1_w": "80um"}, "core_m1_w '80um' is no number"),
@@ -46,6 +52,8 @@ REFUSED = [
     ("ed_bias", {"bias_pref_m": 3}, "two reference units, not bias_pref_m 3"),
     ("ed_bias", {"bias_rt_l": 25}, "bias_rt_l 25 um is no multiple of the 12 um strips"),
     ("ed_bias", {"bias_vref_bot_l": 230}, "bias_vref_bot_l 230 um is no multiple of the 12 um strips"),
+    ("ed_bias", {"bias_rkn_l": 0.4}, "strip length 0.4 um is below the kit's 0.5 um"),
+    ("ed_bias", {"bias_rkp_l": "27u"}, "bias_rkp_l '27u' is no number"),
 ]
 DRAWN = ["ed_core", "ed_bias"]
 

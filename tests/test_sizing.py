@@ -240,9 +240,10 @@ def test_nokit_dac_budget_is_refused_by_either_script(script):
     assert "'nokit'" in result.stderr
 
 
-# Full run of the slice, about 30 s with ngspice and the kit
+# Full run of the slice, about 90 s with ngspice and the kit
 
 def test_full_run_reproduces_sizes_file():
+    print("running sizing/size_core.py, about 90 s")
     result = run_script(script=SLICE_SCRIPT)
     assert result.returncode == 0, result.stderr
     printed = result.stdout.split("\nSizes file\n", 1)[1]
@@ -250,5 +251,12 @@ def test_full_run_reproduces_sizes_file():
     assert printed == SIZES.read_text()
     for row in ("unit sigma", "DNL at 4 sigma", "output step at ss_hot", "largest drop 64 Iu Rdac", "78.75 uA",
                 "Acv x BW at ss_hot", "output offset sigma at tt", "supply with the DAC at tt",
-                "M1 gate node Rb (Cc + gate)", "Trim gain against the DAC's design value of 6"):
+                "M1 gate node Rb (Cc + gate)", "Trim gain against the DAC's design value of 6",
+                "headroom above Vdsat (least, ", "coupler gate above well (least, ",
+                "cosine of drive lag less na lag at tt", "cosine of drive lag less na lag at ss_hot",
+                "tail and drive at tt, review R27", "total with the DAC at tt, review R27",
+                "quad figure of 12/0.35 over the least", "offset sigma at tt over the signal at ss_hot"):
         assert row in result.stdout
+    for table in ("Headroom |Vds| - |Vdsat|", "Coupler gate less well", "Quad drive at 405 MHz",
+                  "Current by branch at tt", "Quad offset-to-signal figure at tt", "Untrimmed output offset at tt"):
+        assert table in result.stdout

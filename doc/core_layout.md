@@ -1,22 +1,22 @@
 # Core and bias layout
 
-The layouts of `ed_core` and `ed_bias` are drawn by `design/ed_core.tcl` and `design/ed_bias.tcl` from `design/sizes.tcl`, with the primitive generators in `prim/`. Every transistor is a single-finger device from the kit's Magic generator, and neighbouring fingers on one net share their diffusion column. `make views` writes `build/gds/ed_core.gds` and `build/gds/ed_bias.gds`, and `signoff run signoff/detector.toml` checks both in DRC, LVS and extraction.
+The layouts of `ed_core` and `ed_bias` are drawn by `design/ed_core.tcl` and `design/ed_bias.tcl` from `design/sizes.tcl`, with the primitive generators in `prim/`. Every transistor is a single-finger device from the kit's Magic generator, and neighbouring fingers on one net share their diffusion column. You draw both cells with `make build/gds/ed_core.gds build/gds/ed_bias.gds` (or all views with `make views`), and `signoff run signoff/detector.toml` checks them in DRC, LVS and extraction.
 
 ## How a cell is built
 
 Each group of devices is a strip of fingers inside its own tap ring: a p-tap ring round nMOS, an n-tap ring in an n-well round pMOS. Below a strip runs a channel of metal2 bars, one for each source or drain net, and every metal1 column drops to the bar of its net. Above it runs a second channel with one bar for each gate net. A group of several rows has a tap strip between rows, so that no device lies more than 15 um from a tap. The bars cross the ring's sides, and the ring itself carries a bar on its lower side.
 
-The core draws `na`, `nb`, `out_p` and `out_n` as light nets (`eu::light` in `prim/draw.tcl`). A light net's bars cover only its own columns and are drawn at the minimum width of 0.14 um, and its metal1 drops are 0.14 um wide. Its columns carry metal1 only over their lowest contact, and the local interconnect runs the rest of the finger, which removes most of the coupling between neighbouring columns. The quad's `na` and `nb` columns are the exception (`eu::strapped`) and keep their full metal1, because about 70 ohm of local interconnect in series with each quad source costs 0.16 dB of gain in the schematic, and the extraction holds no wire resistance that would show it. Light nets whose columns lie apart may share a track, as `na` and `nb` do under the quad and `out_n` and `out_p` do under `Rcm`.
+The core draws its signal nodes `na`, `nb`, `da`, `db`, `pa`, `pb`, `out_p` and `out_n` as light nets (`eu::light` in `prim/draw.tcl`). A light net's bars cover only its own columns and are drawn at the minimum width of 0.14 um, and its metal1 drops are 0.14 um wide. Its columns carry metal1 only over their lowest contact, and the local interconnect runs the rest of the finger, which removes most of the coupling between neighbouring columns. The quad's `na` and `nb` columns are the exception (`eu::strapped`) and keep their full metal1, because about 70 ohm of local interconnect in series with each quad source costs 0.16 dB of gain in the schematic, and the extraction holds no wire resistance that would show it. Light nets whose columns lie apart may share a track, as `na` and `nb` do under the quad and the cascodes, and `out_n` and `out_p` under `Rcm`.
 
-The groups are stacked bottom to top and centred on one vertical axis. Every net then gets one metal3 trunk, which drops a via onto each bar of its net and lengthens a bar that stops short. The differential nets have trunks mirrored about the axis, with the single nets in between, and an empty track on each side of `out_p` and `out_n`. The ports are labelled on metal3 at the foot of their trunks.
+Fingers shorter than 0.25 um normally stand apart, because the gate contacts of two neighbours would lie closer than the poly spacing. Neighbours on one gate net named in `eu::bridged` share their diffusion all the same, and their gate pads are joined into one bar of poly, local interconnect and metal1. The core names the cascode gates `vcn` and `vcp` and the enable gates `en` and `enb`, so the cascodes, the tail switch and the bleed switch are drawn like multi-finger devices of the kit. Each alternates its source and drain with the source on the outer columns, which is the arrangement that the schematic's diffusion areas assume.
 
-Matched devices follow the architecture's plan (Eupane architecture, Layout). The input pair is common-centroid in ABBA groups of two-finger units. Each cross-coupled pair of the quad is common-centroid in four fingers. The loads sit each in their own n-well ring on `bulk_n` and `bulk_p`. The tail, the bleeding and the bias mirrors are rows of equal units, and `Rcm` and the bias resistors are interleaved strip arrays with dummies. `Rcm` runs ABBA in its left half and BAAB in its right half, so that `out_n` leaves from the second strip and `out_p` from its mirror image, each next to its own trunk. Its links change track every second link, because with one track for each chain the two outputs read up to 4 fF apart in the `cout` deck while their wiring is equal.
+The groups are stacked bottom to top and centred on one vertical axis. Every net then gets one metal3 trunk, which drops a via onto each bar of its net and lengthens a bar that stops short. The order of the lists given to `eu::trunks` sets each trunk's track. Pairs of differential nets are mirrored about the axis outside the single nets, and a single list that is itself mirrored places a pair inside it. Where a trunk lands on a narrow bar, its via pad is joined to the pads of columns within 0.7 um, which leaves no notch in metal2. The ports are labelled on metal3 at the foot of their trunks, and each script writes the metal it offers the slice to `build/gds/CELL.wires`.
 
 ## Primitive generators
 
 | generator | file | draws |
 |---|---|---|
-| `eu::strip` | `prim/strip.tcl` | a row of single fingers, sharing diffusion where nets allow and L is at least 0.25 um |
+| `eu::strip` | `prim/strip.tcl` | a row of single fingers, sharing diffusion where nets allow and L is at least 0.25 um or the gate net is bridged |
 | `eu::rows` | `prim/strip.tcl` | rows of fingers stacked in one ring, with tap strips between rows |
 | `eu::ccpair` | `prim/ccpair.tcl` | common-centroid pair of two-finger units from an A/B pattern, with a dummy at each end |
 | `eu::mirror` | `prim/mirror.tcl` | ratioed mirror of two-finger units in rows, with a dummy at each row end |
@@ -25,81 +25,88 @@ Matched devices follow the architecture's plan (Eupane architecture, Layout). Th
 | `eu::guardring` | `prim/guardring.tcl` | a p-tap or n-tap ring as a cell of its own |
 | `eu::stack`, `eu::trunks` | `prim/place.tcl` | the stacking and the trunks of a cell |
 
-Each generator refuses a size outside the kit's rules or its own plan with a message that names the size (`tests/test_generators.py`), and writes its SPICE subcircuit to `build/spice/`. Pairs and mirrors need L of at least 0.25 um, because shorter fingers put their gate contacts closer than the poly spacing. The switches at L = 0.15 um are therefore drawn as separate fingers. A group built with its spines left out (the last argument 0) relies on the cell's trunks to join its rows, so its own SPICE file then holds only when the trunks are there. The layout scripts refuse sizes that their floorplans cannot draw (`tests/test_layout_plans.py`).
+Each generator refuses a size outside the kit's rules or its own plan with a message that names the size (`tests/test_generators.py`), and writes its SPICE subcircuit to `build/spice/`. Pairs and mirrors need L of at least 0.25 um, because their neighbouring fingers may sit on different gates. A group built with its spines left out (the last argument 0) relies on the cell's trunks to join its rows, so its own SPICE file then holds only when the trunks are there. The layout scripts refuse sizes that their floorplans cannot draw (`tests/test_layout_plans.py`).
 
-The layout differs from the schematic in the finger count of some devices, which LVS accepts after it merges parallel fingers. The quad is drawn as four fingers of 7.25 um against the schematic's two of 14.5 um. The nMOS mirror units, the CMFB pair and the bleed control units are drawn as two fingers of half the unit width. The pMOS units on `pbias` (`MPR`, `MP1` and `MP2` in the bias, `MBA` and `MBB` in the core) are single fingers at the schematic's width of 2 um, because `MPD` copies `pbias` at a size of its own (section Finger width and mirror ratios). A unit drawn in narrower fingers carries another current at the same gate voltage, so the core and the bias must be simulated both extracted or both from the schematic. An extracted core with the schematic bias once cut the supply current from 317 uA to 291 uA and drove the output common mode to 1.78 V. That was a hand run of the `cout` deck on a layout that was never committed, drawn before commit f317fc7, and the run is not recorded otherwise.
+The layout differs from the schematic in the finger count of some devices, which LVS accepts after it merges parallel fingers. The nMOS mirror units, the CMFB pair and the bleed control units are drawn as two fingers of half the unit width. The pMOS units on `pbias` (`MPR`, `MP1` and `MP2` in the bias, `MBA` and `MBB` in the core) are single fingers at the schematic's width of 2 um, because `MPD` copies `pbias` at a size of its own (section Finger width and mirror ratios). A unit drawn in narrower fingers carries another current at the same gate voltage, so the core and the bias must be simulated both extracted or both from the schematic. An extracted core with the schematic bias once cut the supply current from 317 uA to 291 uA and drove the output common mode to 1.78 V. That was a hand run of the `cout` deck on a layout that was never committed, drawn before commit f317fc7, and the run is not recorded otherwise.
 
-## Floorplan
+## Core floorplan
 
-Groups of `ed_core`, bottom to top (sizes as printed by Magic's run of `design/ed_core.tcl` at commit 49b738f):
+The groups of `ed_core`, bottom to top, are listed below with the sizes that Magic's run of `design/ed_core.tcl` printed on the tree of the cascode revision (parent commit 49b738f).
 
 | group | devices | width by height (um) |
 |---|---|---|
-| tail | `MT` (54 units), `MTA`, `MTB` (2 units each), in rows of 10 units | 52.5 by 51.0 |
-| switch | `MTS`, `MCSA`, `MCSB` | 5.6 by 15.8 |
+| tail | `MT` (28 units), `MTA`, `MTB` (2 units each), in rows of 8 units | 43.4 by 34.5 |
+| switch | `MTS`, `MCSA`, `MCSB` | 3.9 by 15.8 |
 | cmfb | `MA`, `MB`, common-centroid ABBA | 17.3 by 8.0 |
 | rdeg | `RDEG` in three 10 um strips, with a dummy at each end | 6.3 by 19.6 |
 | cdg | `CDG` in its own n-well on `csa` | 9.5 by 10.4 |
-| bleed | `MBS`, `MBA`, `MBB`, `MCA`, `MCB`, `MD` in one n-well on `vdd` | 27.4 by 27.0 |
+| bleed | `MBS`, `MKD`, `MCA`, `MCB`, `MD`, `MBA`, `MBB` in one n-well on `vdd` | 27.4 by 33.2 |
 | in | `M1`, `M2`, ABBA four times | 21.6 by 11.4 |
-| quad | `M3` to `M6`, `MSN` | 18.1 by 17.7 |
+| casp | `MKPA`, `MKPB` in an n-well on `vdd` | 6.2 by 8.0 |
+| quad | `MKNA`, `MKNB`, `M3` to `M6`, `MSN` | 11.4 by 26.1 |
 | short | `MSP` in an n-well on `vdd` | 2.6 by 4.5 |
 | load | `M7`, `M8`, each in its own n-well ring | 40.4 by 12.0 |
 | cf | `CFP`, `CFN` in one n-well on `cm` | 6.3 by 5.8 |
 | rcm | `RCMP`, `RCMN`, twenty 50 um strips each, interleaved ABBA | 37.1 by 60.8 |
 | rb | `RB1P`, `RB1N`, `RBQP`, `RBQN` | 7.2 by 28.6 |
 | cin | `CP1`, `CN1`, each in its own n-well ring on its gate node | 46.7 by 13.4 |
-| cq | `CPQ`, `CNQ`, likewise | 46.7 by 13.4 |
 
-The bleeding sits below the input pair, so that `out_p` and `out_n` run only from the quad to the resistors. The bias cell stacks its nMOS mirror, the replica diodes with the divider switch and the inverter, the replica and divider resistors, the pMOS rows and the kick capacitor `CK` in its own well on `ibias`.
+The cell measures 47.0 um by 321.5 um. Its width is set by the input couplers and the tail, and most groups are much narrower, so the slice floorplan can place narrow groups side by side.
+
+The quad source nodes `na` and `nb` carry only the quad's sources and two cascode drains. The pMOS cascodes therefore sit in their own small well right below the quad's ring, and the nMOS cascodes form the bottom row of that ring. Their `na` and `nb` bars and the quad's lie on one vertical line each, 1.6 um either side of the axis, and the trunks of `na` and `nb` run on those lines, so no bar of `na` or `nb` needs lengthening. The trunks of `pa` and `da` run next to them at 0.8 um and 2.4 um, with `vcp` on the axis. The single nets that must pass the quad keep to tracks at least 3.2 um from the axis.
+
+The quad is drawn in the schematic's two fingers of 6 um for each device, like its replica `MRQ` in the bias. Each cross-coupled pair runs ABBA with its source node on the two inner columns, and a dummy stands between the pairs and at each end, so that no `na` column faces an `nb` column. The cascodes are mirrored about the axis, `MKNA` and `MKPA` on the left with `da` and `pa` on their outer columns.
+
+The bleed row order runs from the switch `MBS` at the bottom through the diode's cascode `MKD` and the control row to the two rows of fixed units at the top, next to the input pair, so that `pa` and `pb` leave the group from its upper half. The two rows of fixed units hold `core_bleed_m` units each in the order ABBA repeated and cut in half, so the second row is the first mirrored. The count must therefore be even. The control row holds seven units a side and the two units of `MD` in the middle.
+
+The bleeding sits below the input pair, so that `out_p` and `out_n` run only from the quad to the resistors. `RBQP` and `RBQN` stay with the input pair's bias resistors at the top, so the trunks of `gqp` and `gqn` run from the quad's gate bars up to `rb`, and the drive can land on them anywhere along that length.
+
+## Signal nodes
+
+`scripts/net_caps.py` on the extraction of `signoff run signoff/detector.toml --only drc,lvs,pex -D merged=` (tree of the cascode revision) gives this wiring.
+
+| net | wiring (fF) | largest neighbours (fF) |
+|---|---|---|
+| `na` | 11.3 | `da` 3.3, `pa` 1.6, `vss` 1.2 |
+| `nb` | 11.3 | `db` 3.3, `pb` 1.6, `vss` 1.5 |
+| `da` | 18.6 | `tail` 8.4, `na` 3.3, `vss` 1.6 |
+| `db` | 19.8 | `tail` 8.7, `vss` 3.7, `nb` 3.3 |
+| `pa` | 17.5 | `bls` 5.1, `vcp` 3.1, `vdd` 2.5 |
+| `pb` | 19.2 | `bls` 5.4, `vcp` 3.2, `vdd` 2.9 |
+| `out_p` | 22.3 | `vss` 8.5, `plg` 2.5, `cm` 2.2 |
+| `out_n` | 22.8 | `vss` 7.8, `cm` 2.5, `plg` 2.4 |
+| `vcn` | 4.5 | `vss` 2.3 |
+| `vcp` | 14.9 | `vdd` 3.8, `pb` 3.2, `pa` 3.1 |
+| `gqp` | 22.9 | `vss` 10.0, `g1p` 6.0, `gqn` 2.9 |
+| `gqn` | 22.4 | `vss` 9.2, `g1n` 6.0, `gqp` 2.9 |
+
+`na` and `nb` stay within the 15 fF that the architecture's studies assumed (Eupane architecture, Layout). Most of their wiring lies between the cascodes' own columns, where each `na` column faces a `da` or `pa` column across a gate, so it scales with the cascodes' total width. `db` reads 1.2 fF more than `da`, because the input pair's bar order (`da`, `tail`, `db`, `vss` from the strip down) puts `db` next to the bar of the dummies. Swapping `da` and `db` in that order swaps the difference.
+
+The extracted diffusion on `na` is 9.28 um2 with 67.5 um of perimeter, exactly the schematic's own figures, and its junctions add 9.1 fF at 0.4 V at `tt` (11.5 fF at 0 V). That figure is a hand-run ngspice AC analysis at 1 MHz of the devices on `na` from the extraction with their gates off, once with and once without their diffusion areas.
+
+## Bias floorplan
+
+The groups of `ed_bias` are listed bottom to top, from the same run.
+
+| group | devices | width by height (um) |
+|---|---|---|
+| mirror | `MR`, `MN1`, `MN2`, two-finger units with dummies | 25.1 by 9.8 |
+| nrows | `MRQ`, `MR1`, `MRS`, `MIN` | 3.5 by 23.4 |
+| res | `RKP` (three 9 um strips), `RD` (seven 11.43 um strips), `RKN` (five 9.8 um strips), side by side | 26.0 by 21.0 |
+| rr | `RT`, `RR1`, `RR2` in 12 um strips | 30.4 by 25.2 |
+| prows | `MPRS`, `MPR`, `MP1`, `MP2`, `MPD`, `MPL`, `MIP` in one n-well on `vdd` | 6.5 by 55.2 |
+| ck | `CK` in its own n-well on `ibias` | 8.5 by 9.4 |
+
+The cell measures 30.7 um by 152.3 um. The three resistors of `res` each take the fewest strips of at most 12 um, so they cannot share one array, and they stand side by side in their own rings instead. Only the ring bars of that group carry `vss` to its trunk, and the trunks of `pbias` and `vcp`, `ar` and `tr`, and `vcn` and `vb1` run over their own resistor, so that no bar is lengthened across a neighbour. `MPL` is one 23.3 um finger, as in the schematic.
 
 ## Results
 
-`signoff run signoff/detector.toml` at commit 3fad1ee:
+`signoff run signoff/detector.toml --only drc,lvs,pex -D merged= -j 2` on the tree of the cascode revision gives these results.
 
 | cell | DRC | LVS | extraction | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|
-| `trim_dac` | pass | pass | pass | 5,139 | 394 |
-| `ed_core` | pass | pass | pass | 16,116 | 1,238 |
-| `ed_bias` | pass | pass | pass | 4,388 | 289 |
-
-The three cells add up to 25,643 um2, above the 0.02 mm2 goal of the slice. The groups of `ed_core` fill about half of its bounding box, because the stack is as wide as the tail mirror and most groups are narrower. The slice floorplan must place the narrow groups side by side to reach the goal.
-
-## Output capacitance
-
-`make layout-probe` at commit d678693 runs the slice at `tt` with the schematic core and bias, and again with both extracted. Its `cout` deck injects opposite AC currents into the outputs without a load capacitor, reads the capacitance from the admittance at 20 MHz, and again from the output pole as `1 / (2 pi Ro f3db)`. `scripts/net_caps.py build/extracted/ed_core.spice out_p out_n` sums the wiring capacitance that the extraction adds to each output.
-
-| figure | schematic | extracted |
-|---|---|---|
-| own capacitance of `out_p`, from the admittance | 69.4 fF | 101.7 fF |
-| own capacitance of `out_n`, from the admittance | 69.3 fF | 102.1 fF |
-| the same from the pole | 69.4 fF | 115.1 fF |
-| wiring of `out_p` / `out_n` in the extracted netlist | | 38.6 / 39.4 fF |
-| output resistance per side | 239.5 kOhm | 238.5 kOhm |
-| with the 50 fF load, against the budget of about 90 fF | 119 fF | 152 fF |
-
-The schematic's own capacitance plus the extracted wiring gives 108 fF for `out_p`, 6 % above the admittance figure. The pole figure reads 13 % high, because the output is not a single pole. The architecture's budget (Eupane architecture, Gain and bandwidth) allows about 90 fF with the load. The core alone already exceeds it by 29 fF on the schematic and by 62 fF after extraction. The largest wiring neighbours of `out_p` are `vss` (9.6 fF, the rings next to the output bars), `nb` (5.1 fF, the quad's channel), `plg` and `cm` (3.5 fF each).
-
-## What extraction costs the slice
-
-The same probe gives these figures at `tt` (`make layout-probe` at commit d678693):
-
-| figure | schematic | extracted core and bias |
-|---|---|---|
-| `gain`, 10 mV at 405 MHz | 21.58 dB | 18.02 dB |
-| `bandwidth`, with 50 fF loads | 5.57 MHz | 4.06 MHz |
-| capacitance of `na` / `nb` in differential mode, 100 MHz | 168.2 / 168.2 fF | 227.1 / 238.1 fF |
-| differential swing at `na`, `nb`, peak to peak | 71.2 mV | 58.9 mV |
-| differential swing at the input pair gates | 17.7 mV | 17.2 mV |
-| differential swing at the quad gates | 18.2 mV | 17.5 mV |
-
-The gain is lost at the quad's source nodes. The gate swings fall by only 3 % to 4 %, but the swing at `na` and `nb` falls by 1.7 dB, and the source pole's extra phase at 405 MHz takes most of the rest. The extraction adds 62.7 fF of wiring to `na` and 67.8 fF to `nb` (`scripts/net_caps.py` on the same extraction), chiefly to `bls` (15 fF, the bleed rows' channels) and to `tail` (15 fF, the input pair's interleaved columns). The quad source pole is the budget to defend in the slice layout.
-
-Three further points for the slice layout:
-
-- The couplers' n-wells sit on the gate nodes, as the fix of finding R3 asks (Design review findings), so each of `g1p`, `g1n`, `gqp` and `gqn` carries about 50 fF of well to substrate (53.8 fF from `g1p` to `vss`). Turning the capacitors round would put them in inversion, which R3 rules out at the `ss` cold crossing, so the gates keep this load.
-- `na` and `nb` differ by 5 fF of wiring, because the bar order in the input pair and the control row cannot be mirrored.
-- Wider bar spacing (1.0 um against 0.6 um) gained only 0.1 dB in hand runs of the probe's gain deck between commits f317fc7 and 3fad1ee, so the channels keep 0.6 um. Those runs used a layout that was never committed.
+| `ed_core` | pass | pass, 41 devices and 21 ports | pass | 15,123 | 1,024 |
+| `ed_bias` | pass | pass, 21 devices and 13 ports | pass | 4,672 | 311 |
 
 ## Finger width and mirror ratios
 
@@ -112,7 +119,7 @@ The kit's nfet_01v8 and pfet_01v8 models are binned by finger width (edges at 0.
 | nfet_01v8, L = 2 um, gate at `ibias` | 4 um | 0.60 uA |
 | nfet_01v8, L = 2 um, gate at `ibias` | 8 um | 0.67 uA |
 
-A mirror whose reference and copies are drawn alike keeps its ratio at any finger width, whichever bin they fall in. A copy of another geometry keeps its schematic ratio only while both ends are drawn as in the schematic. `MPD` (0.42 um by 1 um) is such a copy, which sets the DAC's reference current from the 2 um units on `pbias`. The quad against its replica `MRQ` is the only other pair with an end drawn otherwise, and its 7.25 um fingers move the quad's gate-source voltage by less than 6 mV. Up to commit c55ac46 those units were drawn as two 1 um fingers. `pbias` then sat 30 mV higher than in the schematic, and `MPD` and every DAC unit carried 23 % less current at `tt` (21 % at `ss_hot`). Commit e38a985 draws them as single 2 um fingers, in the bias and in the core's bleed rows alike.
+A mirror whose reference and copies are drawn alike keeps its ratio at any finger width, whichever bin they fall in. A copy of another geometry keeps its schematic ratio only while both ends are drawn as in the schematic. `MPD` (0.42 um by 1 um) is such a copy, which sets the DAC's reference current from the 2 um units on `pbias`. Up to commit c55ac46 the units on `pbias` were drawn as two 1 um fingers. `pbias` then sat 30 mV higher than in the schematic, and `MPD` and every DAC unit carried 23 % less current at `tt` (21 % at `ss_hot`). Commit e38a985 draws them as single 2 um fingers, in the bias and in the core's bleed rows alike. The other copies of another geometry are drawn as in the schematic too: the quad in two 6 um fingers against its replica `MRQ` in two 4.08 um fingers, the loads in four 8 um fingers against `MPL` in one 23.3 um finger, and `MKPA` and `MKPB` in four 4 um fingers against `MKD` in one 2.5 um finger.
 
 You can compare every branch of the slice with `scripts/branch_currents.py`. It flattens the schematic netlist, puts a zero-volt source on each group of devices that share gate, drain and source nets in both netlists, runs one operating point of each at code 32 with the header of a `run.sp` from `signoff sim`, and prints both currents with their ratio. For `ss_hot`:
 
@@ -151,7 +158,7 @@ The trim bench with 40 mismatch samples at `tt` on the extracted slice at commit
 
 ## Signal-net study
 
-The layout of the signal nets was changed in steps, each measured with `make layout-probe` at `tt` (extracted core and bias) and with `scripts/net_caps.py` on the same extraction. You can repeat each row at its commit. The capacitances of `na` and `nb` are the probe's differential-mode figures at 100 MHz, and the output figures are the `cout` deck's own capacitance from the admittance.
+The first core (commit 49b738f and before) had no cascodes, and its bleeding and input pair drained straight into `na` and `nb`. Its signal nets were studied in steps, each measured with `make layout-probe` at `tt` (extracted core and bias) and with `scripts/net_caps.py` on the same extraction. You can repeat each row at its commit. The capacitances of `na` and `nb` are the probe's differential-mode figures at 100 MHz, and the output figures are the `cout` deck's own capacitance from the admittance.
 
 | commit | change | gain (dB) | bandwidth (MHz) | wiring `na` / `nb` (fF) | wiring `out_p` / `out_n` (fF) | `na` / `nb` (fF) | `out_p` / `out_n` (fF) |
 |---|---|---|---|---|---|---|---|
@@ -162,14 +169,6 @@ The layout of the signal nets was changed in steps, each measured with `make lay
 | 1bdbd60 | minimum-width signal bars and drops | 19.12 | 4.69 | 41.7 / 43.4 | 21.2 / 21.4 | 205.7 / 210.4 | 80.4 / 79.0 |
 | f89121a | full straps back on the quad source columns | 18.98 | 4.68 | 44.4 / 46.0 | 21.6 / 21.7 | 208.9 / 213.6 | 80.7 / 79.4 |
 
-The figure of 1bdbd60 is 0.14 dB higher than that of f89121a only because the extraction holds no wire resistance. A schematic run of the gain deck with 70 ohm in series with each quad source reads 21.43 dB against 21.58 dB, and the local interconnect of a footed quad column comes to about that, so the two commits are about even and f89121a is the one whose figure can be trusted.
+The light nets, the cut bars, the shared tracks and the full straps on the quad's source columns all come from this study and are kept in the revised core. The figure of 1bdbd60 is 0.14 dB higher than that of f89121a only because the extraction holds no wire resistance. A schematic run of the gain deck with 70 ohm in series with each quad source reads 21.43 dB against 21.58 dB, so the two commits are about even. Wider bar spacing (1.0 um against 0.6 um) gained only 0.1 dB in hand runs of the probe's gain deck, so the channels keep 0.6 um.
 
-`signoff sim signoff/detector.toml gain bandwidth --corner tt,ss_hot --samples 0` on the whole extracted slice gives these figures. The slice's own wiring between the cells costs about 0.2 MHz more than the probe shows.
-
-| commit | gain `tt` (dB) | gain `ss_hot` (dB) | bandwidth `tt` (MHz) | bandwidth `ss_hot` (MHz) |
-|---|---|---|---|---|
-| c55ac46 | 18.00 | 13.67 | 3.95 | 3.94 |
-| 1bdbd60 | 19.11 | 14.92 | 4.51 | 4.48 |
-| f89121a | 18.97 | 14.76 | 4.50 | 4.47 |
-
-Three limits remain. The bleed held about 21 fF of each source node's wiring at commit f89121a, mostly to `bls` between its 1 um fingers and bars (the units have been single 2 um fingers since the merge of e38a985), and neither another bar order nor empty tracks nor a wider pitch took more than about 1.5 fF off it. The input pair holds about 9 fF of each source node against `tail`, which faces every drain column. The output trunks add about 6.5 fF each to the substrate over the 43 um from the quad to `Rcm`.
+The study left about 21 fF of each source node's wiring in the bleed rows and 9 fF in the input pair, which no bar order or spacing could remove. That finding, with the quad's own capacitance, led to the cascodes of the revision (Eupane architecture, Revision after the first extraction), which move both groups off `na` and `nb`.
