@@ -54,6 +54,8 @@ set core_short_w 0.42
 set core_short_l 0.15
 set core_cc_w 10
 set core_cc_l 20
+set core_cb_w 5
+set core_cb_l 10
 set core_rb_l 13
 set core_rcm_l 1000
 set core_rdeg_l 30
@@ -73,9 +75,9 @@ set drive_pair_w 60
 set drive_pair_l 0.25
 set drive_pair_nf 12
 set drive_tail_m 24
-set drive_sw_w 20
+set drive_sw_w 100
 set drive_sw_l 0.15
-set drive_sw_nf 4
+set drive_sw_nf 20
 set drive_rl_l 8
 set drive_cq_w 5
 set drive_cq_l 10

@@ -53,6 +53,12 @@ CORE = [
         res("RBQP", "vb2 gqp vss", "core_rb_l"),
         res("RBQN", "vb2 gqn vss", "core_rb_l"),
     ]),
+    ("Current reuse: the fixed bleed takes the RF of its own side through couplers", [
+        fet("CBP", "p", "gbp rf_p gbp gbp", "core_cb_w", "core_cb_l"),
+        fet("CBN", "p", "gbn rf_n gbn gbn", "core_cb_w", "core_cb_l"),
+        res("RBBP", "pbias gbp vss", "core_rb_l"),
+        res("RBBN", "pbias gbn vss", "core_rb_l"),
+    ]),
     ("Input pair and tail", [
         fet("M1", "n", "da g1p tail vss", "core_m1_w", "core_m1_l", nf="core_m1_nf"),
         fet("M2", "n", "db g1n tail vss", "core_m1_w", "core_m1_l", nf="core_m1_nf"),
@@ -74,8 +80,8 @@ CORE = [
     ]),
     ("Bleeding and its CMFB control", [
         fet("MBS", "p", "bls enb vdd vdd", "core_bleed_sw_w", "core_bleed_sw_l", nf="core_bleed_sw_nf"),
-        fet("MBA", "p", "pa pbias bls vdd", "core_unit_p_w", "core_unit_p_l", m="core_bleed_m"),
-        fet("MBB", "p", "pb pbias bls vdd", "core_unit_p_w", "core_unit_p_l", m="core_bleed_m"),
+        fet("MBA", "p", "pa gbp bls vdd", "core_unit_p_w", "core_unit_p_l", m="core_bleed_m"),
+        fet("MBB", "p", "pb gbn bls vdd", "core_unit_p_w", "core_unit_p_l", m="core_bleed_m"),
         fet("MCA", "p", "pa vbc bls vdd", "core_ctl_w", "core_ctl_l", m="core_ctl_m"),
         fet("MCB", "p", "pb vbc bls vdd", "core_ctl_w", "core_ctl_l", m="core_ctl_m"),
         fet("MD", "p", "md vbc bls vdd", "core_ctl_w", "core_ctl_l", m="core_ctl_ref_m"),
@@ -104,11 +110,11 @@ CORE = [
     ]),
 ]
 
-# The quad note sits beside the fourth row
+# The quad note sits beside the fifth row
 CORE_REMARKS = [
-    ("M3 to M6 have their drain pin on na / nb on purpose. With nf = 2 the kit's area formulas", 1200, 920),
+    ("M3 to M6 have their drain pin on na / nb on purpose. With nf = 2 the kit's area formulas", 1200, 1280),
     ("give the drain pin the one shared middle diffusion, and na / nb is the node whose capacitance matters.",
-     1200, 960),
+     1200, 1320),
 ]
 
 BIAS_PORTS = [

@@ -34,7 +34,7 @@ SIZE_ORDER = [
     "core_load_w", "core_load_l", "core_load_nf", "core_ctl_w", "core_ctl_l", "core_ctl_m", "core_ctl_ref_m",
     "core_cmfb_w", "core_cmfb_l", "core_tail_sw_w", "core_tail_sw_l", "core_tail_sw_nf", "core_bleed_sw_w",
     "core_bleed_sw_l", "core_bleed_sw_nf", "core_cmfb_sw_w", "core_cmfb_sw_l", "core_short_w", "core_short_l",
-    "core_cc_w", "core_cc_l", "core_rb_l", "core_rcm_l", "core_rdeg_l",
+    "core_cc_w", "core_cc_l", "core_cb_w", "core_cb_l", "core_rb_l", "core_rcm_l", "core_rdeg_l",
     "core_casn_w", "core_casn_l", "core_casn_nf", "core_casp_w", "core_casp_l", "core_casp_nf", "core_casd_w",
     "core_cff_w", "core_cff_l", "core_cdeg_w", "core_cdeg_l",
     "drive_rb_l", "drive_pair_w", "drive_pair_l", "drive_pair_nf", "drive_tail_m", "drive_sw_w", "drive_sw_l",

@@ -50,6 +50,8 @@ core_short_w 0.5
 core_short_l 0.15
 core_cc_w 8
 core_cc_l 16
+core_cb_w 4
+core_cb_l 9
 core_rb_l 10
 core_rcm_l 600
 core_rdeg_l 200

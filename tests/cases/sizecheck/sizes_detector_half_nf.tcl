@@ -35,6 +35,8 @@ set core_short_w 0.5
 set core_short_l 0.15
 set core_cc_w 8
 set core_cc_l 16
+set core_cb_w 4
+set core_cb_l 9
 set core_rb_l 10
 set core_rcm_l 600
 set core_rdeg_l 200

@@ -45,6 +45,10 @@ Each device uses the sizes named in its kind column from `design/sizes.tcl`. A t
 | `RB1N` gate bias | res_high_po_0p35, `core_rb_l` | `vb1` to `g1n` | | | body `vss` | 1 |
 | `RBQP` gate bias | res_high_po_0p35, `core_rb_l` | `vb2` to `gqp` | | | body `vss` | 1 |
 | `RBQN` gate bias | res_high_po_0p35, `core_rb_l` | `vb2` to `gqn` | | | body `vss` | 1 |
+| `CBP` reuse coupler | pfet_01v8, `core_cb_w` / `core_cb_l` | `gbp` | `rf_p` | `gbp` | `gbp` | 1 |
+| `CBN` reuse coupler | pfet_01v8, `core_cb_w` / `core_cb_l` | `gbn` | `rf_n` | `gbn` | `gbn` | 1 |
+| `RBBP` bleed gate bias | res_high_po_0p35, `core_rb_l` | `pbias` to `gbp` | | | body `vss` | 1 |
+| `RBBN` bleed gate bias | res_high_po_0p35, `core_rb_l` | `pbias` to `gbn` | | | body `vss` | 1 |
 | `M1` input pair | nfet_01v8, `core_m1_w` / `core_m1_l`, nf = `core_m1_nf` | `da` | `g1p` | `tail` | `vss` | 1 |
 | `M2` input pair | nfet_01v8, `core_m1_w` / `core_m1_l`, nf = `core_m1_nf` | `db` | `g1n` | `tail` | `vss` | 1 |
 | `MTS` tail switch | nfet_01v8, `core_tail_sw_w` / `core_tail_sw_l`, nf = `core_tail_sw_nf` | `tail` | `en` | `ts` | `vss` | 1 |
@@ -59,8 +63,8 @@ Each device uses the sizes named in its kind column from `design/sizes.tcl`. A t
 | `M5` quad | nfet_01v8, `core_quad_w` / `core_quad_l`, nf = `core_quad_nf` | `nb` | `gqn` | `out_n` | `vss` | 1 |
 | `M6` quad | nfet_01v8, `core_quad_w` / `core_quad_l`, nf = `core_quad_nf` | `nb` | `gqp` | `out_p` | `vss` | 1 |
 | `MBS` bleed switch | pfet_01v8, `core_bleed_sw_w` / `core_bleed_sw_l`, nf = `core_bleed_sw_nf` | `bls` | `enb` | `vdd` | `vdd` | 1 |
-| `MBA` bleed source | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `pa` | `pbias` | `bls` | `vdd` | m = `core_bleed_m` |
-| `MBB` bleed source | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `pb` | `pbias` | `bls` | `vdd` | m = `core_bleed_m` |
+| `MBA` bleed source | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `pa` | `gbp` | `bls` | `vdd` | m = `core_bleed_m` |
+| `MBB` bleed source | pfet_01v8, `core_unit_p_w` / `core_unit_p_l` | `pb` | `gbn` | `bls` | `vdd` | m = `core_bleed_m` |
 | `MCA` bleed control | pfet_01v8, `core_ctl_w` / `core_ctl_l` | `pa` | `vbc` | `bls` | `vdd` | m = `core_ctl_m` |
 | `MCB` bleed control | pfet_01v8, `core_ctl_w` / `core_ctl_l` | `pb` | `vbc` | `bls` | `vdd` | m = `core_ctl_m` |
 | `MD` control diode | pfet_01v8, `core_ctl_w` / `core_ctl_l` | `md` | `vbc` | `bls` | `vdd` | m = `core_ctl_ref_m` |
