@@ -18,7 +18,7 @@ set dac_inv_wn 0.5
 set dac_inv_wp 1.0
 set dac_inv_l 0.15
 set dac_r_w 1.41
-set dac_r_l 2.66
+set dac_r_l 3.6
 set dac_r_nseg 2
 set core_unit_n_w 8
 set core_unit_n_l 2

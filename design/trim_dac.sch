@@ -244,25 +244,25 @@ C {ipin.sym} -880 -200 0 0 {name=p_iref lab=iref}
 C {opin.sym} -860 -160 0 0 {name=p_bulk_p lab=bulk_p}
 C {opin.sym} -860 -120 0 0 {name=p_bulk_n lab=bulk_n}
 C {sky130_fd_pr/res_high_po_1p41.sym} -520 -440 0 0 {name=RP1
-L=2.66
+L=3.6
 mult=1
 model=res_high_po_1p41
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} -520 -300 0 0 {name=RP2
-L=2.66
+L=3.6
 mult=1
 model=res_high_po_1p41
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} -280 -440 0 0 {name=RN1
-L=2.66
+L=3.6
 mult=1
 model=res_high_po_1p41
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_1p41.sym} -280 -300 0 0 {name=RN2
-L=2.66
+L=3.6
 mult=1
 model=res_high_po_1p41
 spiceprefix=X

@@ -1383,27 +1383,28 @@ def report_model(budget, corners, figures, tones):
 
 
 def report_dac(budget, dac_budget, dac, corners, runs, figures):
-    gtrim_design = dac_budget["trim"]["gtrim"]
+    gtrims = size_dac.corner_gtrim(dac_budget)
     iu = dac_budget["unit"]["iu_ua"]
-    say(f"Trim gain against the DAC's design value of {gtrim_design:g} (trim.gtrim)")
-    rows = []
+    limit = dac_budget["trim"]["step_out_mv"]
+    design_iref = dac["sizes"]["dac_iref_ua"]
+
+    # Scale the core's trim gain by the unit current that MPD really gives, as the DAC budget's figures hold it
+    say("Trim gain against the DAC budget's figure of each corner (corners.*.gtrim)")
+    rows, steps = [], {}
     for name in corners:
-        gtrim = figures[name]["gtrim"]
+        ratio = runs[name]["iref"] * 1e6 / design_iref
+        effective = figures[name]["gtrim"] * ratio
         rdac = dac["loads"][name]["rdac"]
-        rows.append([name, f"{gtrim:.2f}", f"{gtrim_design:g}", f"{gtrim - gtrim_design:+.2f}",
-                     f"{size_dac.output_step_mv(gtrim_design, iu, rdac):.3f}",
-                     f"{size_dac.output_step_mv(gtrim, iu, rdac):.3f}"])
-    table(["corner", "Gtrim core", "Gtrim DAC", "difference", "step at DAC Gtrim mV", "step at core Gtrim mV"], rows)
-    corner, largest = worst({name: figures[name]["gtrim"] for name in corners})
-    if largest > gtrim_design:
-        say(f"  unmet: the largest core trim gain, {largest:.2f} at {corner}, is above the DAC's design "
-            f"value of {gtrim_design:g}.")
-    else:
-        say(f"  met: the largest core trim gain, {largest:.2f} at {corner}, is at or below the DAC's design "
-            f"value of {gtrim_design:g}.")
+        steps[name] = size_dac.output_step_mv(effective, iu, rdac)
+        rows.append([name, f"{figures[name]['gtrim']:.2f}", f"{ratio:.3f}", f"{effective:.2f}", f"{gtrims[name]:g}",
+                     f"{effective - gtrims[name]:+.2f}", f"{steps[name]:.3f}"])
+    table(["corner", "Gtrim core", "Iu / design", "Gtrim x Iu ratio", "Gtrim DAC", "difference", "step mV"], rows)
+    corner, largest = worst(steps)
+    verdict = "met" if largest <= limit else "unmet"
+    say(f"  {verdict}: the largest step at the core's own trim gain is {largest:.3f} mV at {corner}, "
+        f"against {limit:g} mV.")
     nominal = budget["roles"]["nominal"]
     iref = runs[nominal]["iref"] * 1e6
-    design_iref = dac["sizes"]["dac_iref_ua"]
     say(f"  MPD feeds {iref:.3f} uA into the DAC reference at {nominal}, against the DAC's design "
         f"{design_iref:g} uA, so the DAC units and the well step run {100 * (iref / design_iref - 1):+.1f} % "
         f"from the DAC budget's figures.")

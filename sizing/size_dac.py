@@ -132,6 +132,8 @@ def load_budget(path):
     for name in corners:
         _checked(name, "name", "corner name")
         budget["corners"][name] = _table(corners, name, CORNER_SCHEMA)
+        if "gtrim" in corners[name]:
+            budget["corners"][name]["gtrim"] = _checked(corners[name]["gtrim"], "positive", f"{name}.gtrim")
 
     unit = budget["unit"]
     if unit["w"] < unit["w_min"]:
@@ -177,16 +179,23 @@ def fit_segment(lengths, resistances):
 def pick_segment_length(fits, rdac_max, nseg, l_min):
     """Longest 0.01 um segment length that keeps Rdac <= rdac_max at every corner.
 
-    fits maps corner -> (R0, slope) of one segment. Returns (length, worst corner).
+    fits maps corner -> (R0, slope) of one segment, and rdac_max is one limit or a limit for
+    each corner. Returns (length, worst corner).
     """
-    reach = {corner: (rdac_max / nseg - r0) / slope for corner, (r0, slope) in fits.items()}
+    limits = rdac_max if isinstance(rdac_max, dict) else {corner: rdac_max for corner in fits}
+    reach = {corner: (limits[corner] / nseg - r0) / slope for corner, (r0, slope) in fits.items()}
     worst = min(reach, key=reach.get)
     length = math.floor(round(reach[worst] * 100, 6)) / 100
     if length < l_min:
         raise SizingError(
-            f"Rdac of {rdac_max:.0f} Ohm needs a segment of {reach[worst]:.3f} um at {worst}, "
+            f"Rdac of {limits[worst]:.0f} Ohm needs a segment of {reach[worst]:.3f} um at {worst}, "
             f"below the {l_min} um minimum")
     return length, worst
+
+
+def corner_gtrim(budget):
+    """Trim gain of each corner: the corner's own measured figure, or the design figure of [trim]."""
+    return {name: corner.get("gtrim", budget["trim"]["gtrim"]) for name, corner in budget["corners"].items()}
 
 
 def output_step_mv(gtrim, iu_ua, rdac_ohm):
@@ -525,17 +534,19 @@ def size_unit(budget, sim):
 def size_load(budget, sim):
     trim, unit, load = budget["trim"], budget["unit"], budget["load"]
     step_limit = trim["step_out_mv"]
-    well_step_mv = step_limit / trim["gtrim"]
-    rdac_limit = well_step_mv * 1e-3 / (2 * unit["iu_ua"] * 1e-6)
-    rdac_goal = rdac_limit * (1 - trim["step_margin"])
+    gtrims = corner_gtrim(budget)
+    rdac_limits = {name: step_limit / gtrim * 1e-3 / (2 * unit["iu_ua"] * 1e-6) for name, gtrim in gtrims.items()}
+    rdac_goals = {name: limit * (1 - trim["step_margin"]) for name, limit in rdac_limits.items()}
 
     say("Characterising the load resistor")
     fits = fit_loads(sim, budget)
-    segment, worst = pick_segment_length(fits, rdac_goal, load["nseg"], load["l_min"])
+    segment, worst = pick_segment_length(fits, rdac_goals, load["nseg"], load["l_min"])
     say(f"  checking Rdac with {load['nseg']} segments of {segment:.2f} um at every corner")
     loads = verify_loads(sim, budget, segment)
     for name, entry in loads.items():
-        entry["step_mv"] = output_step_mv(trim["gtrim"], unit["iu_ua"], entry["rdac"])
+        entry["step_mv"] = output_step_mv(gtrims[name], unit["iu_ua"], entry["rdac"])
+    well_step_mv = step_limit / gtrims[worst]
+    rdac_limit, rdac_goal = rdac_limits[worst], rdac_goals[worst]
 
     say()
     say(f"Load {RES}, W = {load['r_w']} um, {load['nseg']} segments of {segment:.2f} um per load")
@@ -544,12 +555,13 @@ def size_load(budget, sim):
         r0, slope = fits[name]
         entry = loads[name]
         rows.append([name, corner["devices"], corner["res_cap"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
-                     f"{r0:.1f}", f"{slope:.2f}", f"{entry['rdac']:.1f}", f"{entry['step_mv']:.3f}"])
+                     f"{r0:.1f}", f"{slope:.2f}", f"{entry['rdac']:.1f}", f"{gtrims[name]:g}",
+                     f"{entry['step_mv']:.3f}"])
     table(["corner", "devices", "res/cap", "vdd (V)", "temp (C)", "R0 (Ohm)", "slope (Ohm/um)",
-           "Rdac (Ohm)", "step (mV)"], rows)
+           "Rdac (Ohm)", "Gtrim", "step (mV)"], rows)
     say(f"  R0 and slope describe one segment, R = R0 + slope L, from L = "
         f"{' and '.join(f'{length:g}' for length in load['fit_lengths'])} um. Rdac is simulated at the chosen L.")
-    say(f"  well step {well_step_mv:.4f} mV = {step_limit:g} mV / Gtrim {trim['gtrim']:g}, Rdac limit "
+    say(f"  well step {well_step_mv:.4f} mV = {step_limit:g} mV / Gtrim {gtrims[worst]:g}, Rdac limit "
         f"{rdac_limit:.1f} Ohm, aimed at {rdac_goal:.1f} Ohm ({100 * trim['step_margin']:g} % margin) "
         f"at the worst corner, {worst}")
     say()

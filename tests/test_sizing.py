@@ -89,6 +89,30 @@ def test_worst_corner_by_resistance_not_by_slope(order):
     assert length == pytest.approx(2.0)
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_segment_sized_at_the_corner_with_the_largest_trim_gain(order):
+    # The same resistor at both corners, so the corner with the smaller limit sets the length
+    fits = dict([("tt", (278.0, 230.0)), ("fs", (278.0, 230.0))][::order])
+    limits = dict([("tt", 2400.0), ("fs", 2200.0)][::order])
+    length, worst = size_dac.pick_segment_length(fits, limits, 2, 0.5)
+    assert worst == "fs"
+    assert length == pytest.approx(math.floor((1100.0 - 278.0) / 230.0 * 100) / 100)
+
+
+def test_corner_gtrim_falls_back_to_the_design_figure():
+    budget = {"trim": {"gtrim": 6.0}, "corners": {"tt": {"gtrim": 5.07}, "ss_hot": {}}}
+    assert size_dac.corner_gtrim(budget) == {"tt": 5.07, "ss_hot": 6.0}
+
+
+@pytest.mark.parametrize("value", ["0", "-1.0", "\"five\""])
+def test_corner_gtrim_must_be_positive(tmp_path, value):
+    text = (ROOT / "sizing/dac_budget.toml").read_text().replace("gtrim = 5.07", f"gtrim = {value}")
+    path = tmp_path / "budget.toml"
+    path.write_text(text)
+    with pytest.raises(size_dac.BudgetError, match="tt.gtrim"):
+        size_dac.load_budget(path)
+
+
 def test_segment_below_kit_minimum_is_refused():
     with pytest.raises(size_dac.SizingError, match="below the 0.5 um minimum"):
         size_dac.pick_segment_length({"tt": (278.0, 230.0)}, 2 * (278.0 + 230.0 * 0.49), 2, 0.5)

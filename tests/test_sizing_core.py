@@ -758,3 +758,30 @@ def test_offset_ratio_just_past_the_limit_is_unmet():
 def test_garbled_offset_ratio_fails(offsets, signal, message):
     with pytest.raises(size_core.SizingError, match=message):
         size_core.offset_ratio(offsets, signal)
+
+
+# Trim gain against the DAC's corner figures
+
+def dac_report(capsys, gtrim_core, iref_ua):
+    dac_budget = {"trim": {"gtrim": 6.0, "step_out_mv": 6.5},
+                  "unit": {"iu_ua": 0.25},
+                  "corners": {"tt": {"gtrim": 5.0}, "fs": {"gtrim": 5.5}}}
+    dac = {"sizes": {"dac_iref_ua": 1.0}, "loads": {"tt": {"rdac": 2200.0}, "fs": {"rdac": 2200.0}}}
+    runs = {name: {"iref": iref_ua[name] * 1e-6} for name in iref_ua}
+    figures = {name: {"gtrim": value} for name, value in gtrim_core.items()}
+    size_core.report_dac({"roles": {"nominal": "tt"}}, dac_budget, dac, list(gtrim_core), runs, figures)
+    return capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_dac_report_names_the_largest_step(capsys, order):
+    gains = dict([("tt", 6.0), ("fs", 7.0)][::order])
+    out = dac_report(capsys, gains, {"tt": 0.8, "fs": 0.8})
+    # 7.0 x 0.8 x 2 x 0.25 uA x 2200 Ohm = 6.16 mV
+    assert "met: the largest step at the core's own trim gain is 6.160 mV at fs" in out
+
+
+def test_dac_report_just_past_the_step_limit(capsys):
+    # 7.4 x 0.8 x 2 x 0.25 uA x 2200 Ohm = 6.512 mV
+    out = dac_report(capsys, {"tt": 6.0, "fs": 7.4}, {"tt": 0.8, "fs": 0.8})
+    assert "unmet: the largest step at the core's own trim gain is 6.512 mV at fs" in out
