@@ -37,7 +37,7 @@ DECK = """* offset at code 32, seed {seed}
 .temp {temp}
 vsupply vdd 0 {vdd}
 vref_supply vdd_ref 0 {vdd}
-iref vdd_ref ibias 5u
+iref vdd_ref ibias {ibias}u
 ven en 0 {vdd}
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
@@ -193,7 +193,7 @@ def run_one(folder, seed, settings):
     return parse_offset(done.stdout)
 
 
-def study(netlist_path, library, corner, temp, vdd, seeds, jobs, workdir):
+def study(netlist_path, library, corner, temp, vdd, seeds, jobs, workdir, ibias=5.0, all_only=False):
     netlist = read(netlist_path, "netlist")
     library_dir = Path(library).parent
     models = quiet_models(read(library_dir / "continuous" / "models_fet.spice", "kit models"))
@@ -204,12 +204,13 @@ def study(netlist_path, library, corner, temp, vdd, seeds, jobs, workdir):
     (Path(workdir) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     results = {}
-    cases = [("all", None)] + [(group, members) for group, members in GROUPS.items()]
+    cases = [("all", None)] + ([] if all_only else [(group, members) for group, members in GROUPS.items()])
     for name, keep in cases:
         # The kit's corner files include a file named all.spice from the working folder
         path = Path(workdir) / ("group_" + re.sub(r"\W+", "_", name) + ".spice")
         path.write_text(only(netlist, keep))
-        settings = {"section": section, "models": models_path, "netlist": path, "temp": temp, "vdd": vdd}
+        settings = {"section": section, "models": models_path, "netlist": path, "temp": temp, "vdd": vdd,
+                    "ibias": ibias}
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             offsets = list(pool.map(lambda seed: run_one(workdir, seed, settings), range(1, seeds + 1)))
         results[name] = offsets
@@ -242,6 +243,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--dump", type=Path, help="write the offset of every seed with all groups on here")
+    parser.add_argument("--ibias", type=float, default=5.0, help="reference current into ibias, uA")
+    parser.add_argument("--all-only", action="store_true", help="run every device's mismatch together only")
     parser.add_argument("--library", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                                          "sky130A/libs.tech/combined/sky130.lib.spice"))
     args = parser.parse_args(argv)
@@ -251,8 +254,9 @@ def main(argv=None):
     try:
         with tempfile.TemporaryDirectory(prefix="offset_groups_") as workdir:
             results = study(args.netlist.resolve(), args.library, args.corner, args.temp, args.vdd,
-                            args.seeds, args.jobs, workdir)
-        report(results)
+                            args.seeds, args.jobs, workdir, args.ibias, args.all_only)
+        if not args.all_only:
+            report(results)
         if args.dump:
             args.dump.write_text("".join(f"{seed} {1e3 * value:.6f}\n" for seed, value in enumerate(results["all"], 1)))
     except GroupError as err:
