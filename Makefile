@@ -37,12 +37,18 @@ build/netlist/%.spice: design/%.sch design/%.sym design/xschemrc scripts/junctio
 	awk -f scripts/junctions.awk $@.tmp > $@.junctions && mv $@.junctions $@.tmp
 	mv $@.tmp $@
 
-# Add the wiring and well capacitance of design/wiring.toml to the slice's schematic netlist
+# Add the wiring and well capacitance of design/wiring.toml to the slice's schematic netlist.
+# The cells' own netlists are copied beside it unchanged, because signoff reads a schematic of
+# every cell; run the benches with -D schem=build/wired/{cell}.spice --schematic.
 .PHONY: wired
-wired: build/wired/wurx_detector.spice
+wired: build/wired/wurx_detector.spice $(filter-out build/wired/wurx_detector.spice,$(CELLS:%=build/wired/%.spice))
 
 build/wired/wurx_detector.spice: build/netlist/wurx_detector.spice design/wiring.toml scripts/wire_schematic.py
 	$(PYTHON) scripts/wire_schematic.py build/netlist/wurx_detector.spice design/wiring.toml $@
+
+build/wired/%.spice: build/netlist/%.spice
+	mkdir -p build/wired
+	cp $< $@
 
 LAYOUTS := trim_dac ed_core ed_bias ed_drive wurx_detector
 

@@ -15,6 +15,8 @@ if {$core_rcm_l % 100} {error "ed_core: core_rcm_l $core_rcm_l um is no multiple
 if {$core_rcm_l % 200} {error "ed_core: core_rcm_l $core_rcm_l um gives an odd count of ABBA groups, and the Rcm array mirrors its halves"}
 if {$core_rdeg_l % 10} {error "ed_core: core_rdeg_l $core_rdeg_l um is no multiple of the 10 um strips"}
 if {$core_bleed_m % 2} {error "ed_core: core_bleed_m $core_bleed_m is odd, and the two bleed rows mirror each other"}
+if {$core_cb_l < 0.585} {error "ed_core: core_cb_l $core_cb_l um is shorter than the 0.585 um gate that holds the reuse couplers' gate contact"}
+if {$core_cb_w < 0.48} {error "ed_core: core_cb_w $core_cb_w um leaves the reuse couplers' wells narrower than the kit's 0.84 um"}
 foreach name {core_casn_nf core_casp_nf core_tail_sw_nf core_bleed_sw_nf} {
     if {![string is integer -strict [set $name]] || [set $name] < 1} {error "ed_core: $name [set $name] is no finger count"}
 }
@@ -23,7 +25,7 @@ set groups {}
 # Draw the signal nodes light: metal1 only at the foot of each column and narrow bars only
 # over their own columns. Drains can afford the local interconnect's resistance, so only
 # the quad's own source columns keep full straps below.
-set eu::light {na nb da db pa pb out_p out_n}
+set eu::light {na nb da db pa pb out_p out_n gbp gbn}
 
 # Let the short switch and cascode fingers share diffusion with their gate pads joined
 set eu::bridged {en enb vcn vcp}
@@ -82,27 +84,126 @@ proc units {gate source order} {
 }
 
 # Turn every other finger, so that each pair of like units in the ABBA order shares its drain
-proc single_units {gate source order} {
+proc single_units {gates source order} {
     set fingers {}
     set k 0
     foreach net $order {
+        set gate [dict get $gates $net]
         lappend fingers [expr {$k % 2 ? [list $gate $source $net] : [list $gate $net $source]}]
         incr k
     }
     return $fingers
 }
 
-# Draw the bleed units as single fingers like their pbias reference in ed_bias. The rows
-# run from the switch up to the fixed units, so that pa and pb leave from the top.
-set rows [list \
+# Rows run from the switch up to the control row, so that pa and pb leave from the top
+lappend groups bleed [eu::rows ed_core_bleed pfet [list \
     [list bs [expr {$core_bleed_sw_w / double($core_bleed_sw_nf)}] $core_bleed_sw_l [fold enb vdd bls $core_bleed_sw_nf]] \
     [list kd $core_casd_w $core_casp_l {{vcp md vbc}}] \
-    [list c [half $core_ctl_w] $core_ctl_l [units vbc bls $ctl_order] {pa bls pb md}]]
+    [list c [half $core_ctl_w] $core_ctl_l [units vbc bls $ctl_order] {pa bls pb md}]] vdd 0]
+
+# Fixed bleed units as single fingers like their pbias reference in ed_bias. They get a ring
+# of their own below the bleeding, because a gate bar spans its whole ring and the narrow
+# ring keeps gbp and gbn short.
+set rows {}
 for {set k 0} {$k < 2} {incr k} {
     set part [lrange $bleed_row [expr {$k * $core_bleed_m}] [expr {($k + 1) * $core_bleed_m - 1}]]
-    lappend rows [list b$k $core_unit_p_w $core_unit_p_l [single_units pbias bls $part] [lindex {{pa bls pb} {pb bls pa}} $k]]
+    lappend rows [list b$k $core_unit_p_w $core_unit_p_l [single_units {pa gbp pb gbn} bls $part] [lindex {{pa bls pb} {pb bls pa}} $k]]
 }
-lappend groups bleed [eu::rows ed_core_bleed pfet $rows vdd 0]
+lappend groups fixed [eu::rows ed_core_fixed pfet $rows vdd 0]
+
+# Map x on side A to the side being drawn
+proc side_x {x} {
+    upvar 1 mirror mirror width width
+    return [expr {$mirror ? $width - $x : $x}]
+}
+
+# Draw the reuse couplers, A on the left and B mirrored on the right, each with source, drain
+# and well on its node and its gate on its RF input, and place the bias resistor array
+# between them with its node ends on top. Each well holds only its device and one tap,
+# because the well loads the bleed gates. The device is painted here, since the kit's
+# generator draws its well round the poly ends as well.
+proc reuse_couplers {cell w l chain_cell chain gap nets} {
+    dict with nets {}
+    set diff_left 0.79
+    set diff_right [expr {$diff_left + $l + 0.58}]
+    set well_right [expr {$diff_right + 0.18}]
+    set chain_x [expr {$well_right + $gap}]
+    set width [expr {2 * $chain_x + [dict get $chain width]}]
+
+    # Put the node bars on the array's track of the node ends
+    set node_y [lindex [dict get $chain bars $na] 0 0]
+    set y1 [expr {$node_y + 0.2}]
+    set y0 [expr {$y1 - $w}]
+    set gate_y [expr {$y0 - 0.325}]
+
+    # Take the array's lowest vss bar only, the ring's, which leaves the couplers' height clear
+    set bars [dict create]
+    dict for {net list} [dict get $chain bars] {
+        if {$net eq "vss"} {set list [list [lindex [lsort -real -index 0 $list] 0]]}
+        foreach bar $list {
+            lassign $bar y xa xb
+            dict lappend bars $net [list $y [expr {$xa + $chain_x}] [expr {$xb + $chain_x}]]
+        }
+    }
+    if {$gate_y - 0.16 < [lindex [dict get $bars $far] 0 0] + 0.3} {
+        error "ed_core: core_cb_w $w um brings the reuse couplers' gate contacts down to the $far bar of their bias resistors"
+    }
+
+    load $cell -silent
+    eu::spice_reset
+    box values [eu::iu $chain_x] 0um [eu::iu $chain_x] 0um
+    getcell $chain_cell child 0 0
+    foreach side {a b} node [list $na $nb] gate [list $ga $gb] {
+        set mirror [expr {$side eq "b"}]
+
+        # Paint the well with a step round the corner tap, then the tap and the device
+        eu::rect nwell [side_x [expr {$diff_left - 0.18}]] [expr {$y0 - 0.18}] [side_x $well_right] [expr {$y1 + 0.18}]
+        eu::rect nwell [side_x 0] [expr {max($y1 - 0.66, $y0 - 0.18)}] [side_x [expr {$diff_left - 0.18}]] [expr {$y1 + 0.18}]
+        eu::rect nsd [side_x 0.18] [expr {$y1 - 0.41}] [side_x 0.52] $y1
+        eu::rect nsc [side_x 0.265] [expr {$y1 - 0.29}] [side_x 0.435] [expr {$y1 - 0.12}]
+        eu::rect li [side_x 0.265] [expr {$y1 - 0.41}] [side_x 0.435] $y1
+        eu::rect mcon [side_x 0.265] [expr {$y1 - 0.29}] [side_x 0.435] [expr {$y1 - 0.12}]
+        eu::rect m1 [side_x 0.235] [expr {$y1 - 0.41}] [side_x 0.465] $y1
+        eu::via1 [side_x 0.35] $node_y
+        eu::rect pdiff [side_x $diff_left] $y0 [side_x $diff_right] $y1
+        eu::rect pfet [side_x [expr {$diff_left + 0.29}]] $y0 [side_x [expr {$diff_right - 0.29}]] $y1
+        eu::rect poly [side_x [expr {$diff_left + 0.29}]] [expr {$y0 - 0.13}] [side_x [expr {$diff_right - 0.29}]] $y0
+        eu::rect poly [side_x [expr {$diff_left + 0.29}]] $y1 [side_x [expr {$diff_right - 0.29}]] [expr {$y1 + 0.13}]
+
+        # Join the tap and both diffusion columns on the node's bar
+        set columns {}
+        foreach x [list [expr {$diff_left + 0.145}] [expr {$diff_right - 0.145}]] {
+            eu::rect pdc [side_x [expr {$x - 0.085}]] [expr {$y0 + 0.06}] [side_x [expr {$x + 0.085}]] [expr {$y1 - 0.06}]
+            eu::rect li [side_x [expr {$x - 0.085}]] [expr {$y0 - 0.02}] [side_x [expr {$x + 0.085}]] [expr {$y1 + 0.02}]
+            eu::rect mcon [side_x [expr {$x - 0.085}]] [expr {$y0 + 0.12}] [side_x [expr {$x + 0.085}]] [expr {$y1 - 0.12}]
+            eu::rect m1 [side_x [expr {$x - 0.115}]] $y0 [side_x [expr {$x + 0.115}]] $y1
+            eu::via1 [side_x $x] $node_y
+            lappend columns [side_x $x]
+        }
+        set xa [side_x 0.35]
+        set xb [side_x [expr {$diff_right - 0.145}]]
+        eu::rect m2 $xa [expr {$node_y - 0.07}] $xb [expr {$node_y + 0.07}]
+        dict lappend bars $node [list $node_y [expr {min($xa, $xb) - 0.16}] [expr {max($xa, $xb) + 0.16}] [concat [list $xa] $columns]]
+
+        # Contact the gate below its outer end
+        set x [expr {$diff_left + 0.69}]
+        eu::rect poly [side_x [expr {$x - 0.185}]] [expr {$y0 - 0.49}] [side_x [expr {$x + 0.185}]] $y0
+        eu::rect pc [side_x [expr {$x - 0.085}]] [expr {$y0 - 0.41}] [side_x [expr {$x + 0.085}]] [expr {$y0 - 0.24}]
+        eu::rect li [side_x [expr {$x - 0.085}]] [expr {$y0 - 0.49}] [side_x [expr {$x + 0.085}]] [expr {$y0 - 0.16}]
+        eu::rect mcon [side_x [expr {$x - 0.085}]] [expr {$y0 - 0.41}] [side_x [expr {$x + 0.085}]] [expr {$y0 - 0.24}]
+        eu::via1 [side_x $x] $gate_y
+        dict lappend bars $gate [list $gate_y [expr {[side_x $x] - 0.16}] [expr {[side_x $x] + 0.16}]]
+        eu::spice "X[string toupper $side] $node $gate $node $node sky130_fd_pr__pfet_01v8 w=$w l=$l"
+    }
+    eu::label_bars [dict filter $bars script {net list} {expr {$net in [list $na $nb $ga $gb]}}]
+    eu::write_cell $cell $bars vss
+    return [dict create width $width height [expr {max([dict get $chain height], $y1 + 0.18)}] bars $bars]
+}
+
+# Reuse couplers right below the fixed units, their bias resistors between them
+set rbb [eu::reschain ed_core_rbb $core_rb_l {dummy rbbp dummy rbbn dummy} {rbbp {pbias gbp} rbbn {pbias gbn}} vss]
+lappend groups cb [reuse_couplers ed_core_cb $core_cb_w $core_cb_l ed_core_rbb $rbb 1.27 \
+    {na gbp ga rf_p nb gbn gb rf_n far pbias}]
 
 # Input pair, with the tail bar between the drain bars to keep da and db apart
 if {$core_m1_nf % 4} {error "ed_core: core_m1_nf $core_m1_nf does not fill whole ABBA groups"}
@@ -177,18 +278,33 @@ lappend groups cin [eu::isopair ed_core_cin $core_cc_w $core_cc_l 1 \
 # Stack the groups with the bleeding below the input pair, so that the output nets
 # run only from the quad to the sense resistors
 set stacked {}
-foreach name {tail switch cmfb rdeg cdg bleed in casp quad short load cf rcm rb cin} {
+foreach name {tail switch cmfb rdeg cdg cb fixed bleed in casp quad short load cf rcm rb cin} {
     lappend stacked $name [dict get $groups $name]
 }
-set axis [eu::stack ed_core $stacked {cdg bleed casp short load cf cin}]
+set axis [eu::stack ed_core $stacked {cdg cb fixed bleed casp short load cf cin}]
 
 # Run the cascode nodes next to the axis over their own columns, so that their bars need no
 # lengthening, with vcp between them. The list is mirrored about vcp, so that pa, na and da
 # face pb, nb and db. Two empty tracks keep the quad gates' trunks off the input gates',
 # which run beside them for some 120 um.
-eu::trunks $axis {{- -} {out_n out_p} {- -} {ta tb} {csa csb} {bulk_n bulk_p} {gqp gqn} {- -} {- -} {g1p g1n} {rf_p rf_n}} \
-    {vb2 plg pbias vss vdd cm en enb md da na pa vcp pb nb db vcn tail vbc vref ts nbias bls vb1 -} \
+set singles {vb2 plg pbias vss vdd cm en enb md da na pa vcp pb nb db vcn tail vbc vref ts nbias bls vb1 -}
+
+# Run gbp and gbn on the tracks of da and db, which start only at the input pair above, so
+# that no other trunk runs beside them
+set offset [expr {([lsearch $singles db] - [lsearch $singles vcp]) * 0.8}]
+foreach net {gbp gbn} sign {-1 1} {
+    eu::trunk $net [expr {$axis + $sign * $offset}]
+    set eu::placed [lsearch -all -inline -not -index 0 $eu::placed $net]
+}
+eu::trunks $axis {{- -} {out_n out_p} {- -} {ta tb} {csa csb} {bulk_n bulk_p} {gqp gqn} {- -} {- -} {g1p g1n} {rf_p rf_n}} $singles \
     {vdd vss rf_p rf_n en enb nbias pbias plg vb1 vb2 vref vcn vcp gqp gqn out_p out_n bulk_p bulk_n cm}
+
+# Run vcp on down between the trunks of pa and pb to the fixed units, because below the bleed
+# control row the two would otherwise face each other with no track between them
+set heights [dict create]
+foreach bar $eu::placed {dict lappend heights [lindex $bar 0] [lindex $bar 1]}
+set low [tcl::mathfunc::min {*}[dict get $heights pa] {*}[dict get $heights pb]]
+eu::rect m3 [expr {$axis - 0.15}] $low [expr {$axis + 0.15}] [tcl::mathfunc::min {*}[dict get $heights vcp]]
 
 # Write the layout
 eu::write_wires [file join $out gds ed_core.wires]

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] layout_setup.tcl]
 
 # Read the cells and the metal that each one offers the slice
-foreach cell {ed_core ed_bias trim_dac} {
+foreach cell {ed_core ed_bias trim_dac ed_drive} {
     gds read [file join $out gds $cell.gds]
     set offer($cell) [eu::read_wires [file join $out gds $cell.wires]]
     load $cell -silent
@@ -104,7 +104,7 @@ proc free_height {xa xb y0 y1 {reach 0} {avoid {}}} {
 }
 
 # Lengthen a trunk from y0 to y1 at x in metal3 to reach height y, which is safe because
-# the core and bias hold no other metal3 on a trunk's line
+# the cells hold no other metal3 on a trunk's line
 proc lengthen {x y0 y1 y} {
     if {$y < $y0 + 0.3} {eu::rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y0 + 0.3}]}
     if {$y > $y1 - 0.3} {eu::rect m3 [expr {$x - 0.15}] [expr {$y1 - 0.3}] [expr {$x + 0.15}] $y}
@@ -116,14 +116,33 @@ proc run4 {xa xb y} {
     eu::rect m4 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
 }
 
-# Floorplan: the core on the left, the channel, then the bias below and the DAC on top,
-# upside down so that its trim inputs face the top edge
+# Find a cell's axis, midway between its quad gate trunks, from its box's left edge
+proc own_axis {cell} {
+    global offer bbox
+    set xs {}
+    foreach net {gqp gqn} {
+        set trunk {}
+        if {[dict exists $offer($cell) $net]} {set trunk [lsearch -inline -index 0 [dict get $offer($cell) $net] m3]}
+        if {$trunk eq ""} {error "wurx_detector: $cell offers no trunk for net $net"}
+        lassign $trunk - x0 - x1
+        lappend xs [expr {($x0 + $x1) / 2.0}]
+    }
+    return [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0 - [lindex $bbox($cell) 0]}]
+}
+
+# Floorplan: the core on the left with the drive on top of it, both on one axis so that
+# the quad gate nets run alike on both sides, the channel, then the bias below and the DAC
+# on top, upside down so that its trim inputs face the top edge
 lassign $bbox(ed_core) cx0 cy0 cx1 cy1
+lassign $bbox(ed_drive) rx0 ry0 rx1 ry1
 lassign $bbox(trim_dac) dx0 dy0 dx1 dy1
-set core_x 1.0
+set axis [expr {1.0 + max([own_axis ed_core], [own_axis ed_drive])}]
+set core_x [expr {$axis - [own_axis ed_core]}]
 set core_y 1.0
-set channel_x [expr {$core_x + $cx1 - $cx0 + 1.2}]
-set nets {vss vdd ibias en enb pbias plg vb1 vb2 vref iref_dac bulk_n bulk_p}
+set drive_x [expr {$axis - [own_axis ed_drive]}]
+set drive_y [expr {$core_y + $cy1 - $cy0 + 1.5}]
+set channel_x [expr {max($core_x + $cx1 - $cx0, $drive_x + $rx1 - $rx0) + 1.2}]
+set nets {vss vdd ibias en enb pbias plg vb1 vb2 vref vcn vcp iref_dac bulk_n bulk_p}
 set track_width [dict create vss 0.8 vdd 0.8]
 set x $channel_x
 foreach net $nets {
@@ -133,23 +152,50 @@ foreach net $nets {
     set x [expr {$x + max($width, 0.4) / 2.0 + 0.5}]
 }
 set column_x [expr {$x + 2.5}]
-set top_y [expr {$core_y + $cy1 - $cy0 + 1.0}]
+set top_y [expr {$drive_y + $ry1 - $ry0 + 1.0}]
 put ed_core $core_x $core_y 0
+put ed_drive $drive_x $drive_y 0
 put ed_bias $column_x 1.0 0
 put trim_dac $column_x [expr {$top_y - ($dy1 - $dy0)}] 1
 
+# Join the core's quad gate and RF trunks to the drive's across the gap between the two,
+# each pair of trunks with a jog halfway up the gap. The quad gates rise over the core's
+# input couplers in metal4, which couples less to the couplers' gates than metal3 would.
+set jog [expr {$core_y + $cy1 - $cy0 + 0.75}]
+foreach net {gqp gqn rf_p rf_n} {
+    lassign [piece ed_core $net] - a0 ay0 a1 ay1
+    lassign [piece ed_drive $net] - b0 by0 b1 by1
+    set xa [expr {($a0 + $a1) / 2.0}]
+    set xb [expr {($b0 + $b1) / 2.0}]
+    lengthen $xb $by0 $by1 $jog
+    if {$net in {gqp gqn}} {
+        via3 $xa $ay1
+        via3 $xb $jog
+        eu::rect m4 [expr {$xa - 0.15}] $ay1 [expr {$xa + 0.15}] $jog
+        eu::rect m4 [expr {min($xa, $xb) - 0.15}] [expr {$jog - 0.15}] [expr {max($xa, $xb) + 0.15}] [expr {$jog + 0.15}]
+
+        # Keep the later metal4 runs off the rise
+        lappend runs [list [expr {min($xa, $xb) - 0.2}] [expr {max($xa, $xb) + 0.2}] [expr {$ay1 - 0.2}] [expr {$jog + 0.2}]]
+    } else {
+        lengthen $xa $ay0 $ay1 $jog
+        eu::rect m3 [expr {min($xa, $xb) - 0.15}] [expr {$jog - 0.15}] [expr {max($xa, $xb) + 0.15}] [expr {$jog + 0.15}]
+    }
+}
+
 # Nets that join cells, with each cell's own name for them
 set links {
-    vss {ed_core vss ed_bias vss trim_dac vss}
-    vdd {ed_core vdd ed_bias vdd trim_dac vdd}
+    vss {ed_core vss ed_bias vss trim_dac vss ed_drive vss}
+    vdd {ed_core vdd ed_bias vdd trim_dac vdd ed_drive vdd}
     ibias {ed_core nbias ed_bias ibias}
     en {ed_core en ed_bias en trim_dac en}
-    enb {ed_core enb ed_bias enb}
-    pbias {ed_core pbias ed_bias pbias}
+    enb {ed_core enb ed_bias enb ed_drive enb}
+    pbias {ed_core pbias ed_bias pbias ed_drive pbias}
     plg {ed_core plg ed_bias plg}
     vb1 {ed_core vb1 ed_bias vb1}
     vb2 {ed_core vb2 ed_bias vb2}
     vref {ed_core vref ed_bias vref}
+    vcn {ed_core vcn ed_bias vcn}
+    vcp {ed_core vcp ed_bias vcp}
     iref_dac {ed_bias iref_dac trim_dac iref}
     bulk_n {ed_core bulk_n trim_dac bulk_n}
     bulk_p {ed_core bulk_p trim_dac bulk_p}
@@ -235,9 +281,16 @@ foreach net {out_n out_p} {
     eu::pin $net m4 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
 }
 
-# RF inputs up their trunks to pins on the top edge
+# Label the quad gates on their jogs
+foreach net {gqp gqn} {
+    lassign [piece ed_drive $net] - x0 y0 x1 y1
+    box values [eu::iu $x0] [eu::iu [expr {$jog - 0.15}]] [eu::iu $x1] [eu::iu [expr {$jog + 0.15}]]
+    label $net c m3
+}
+
+# RF inputs up the drive's trunks to pins on the top edge
 foreach net {rf_p rf_n} {
-    lassign [piece ed_core $net] layer x0 y0 x1 y1
+    lassign [piece ed_drive $net] layer x0 y0 x1 y1
     eu::rect m3 $x0 [expr {$y1 - 0.3}] $x1 $top_y
     eu::pin $net m3 $x0 [expr {$top_y - 0.5}] $x1 $top_y
 }

@@ -13,12 +13,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/slice_layout"
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-CELLS = ("ed_core", "ed_bias", "trim_dac")
+CELLS = ("ed_core", "ed_bias", "trim_dac", "ed_drive")
 SLICE = "wurx_detector"
 
-# Labels of the slice's own cell: its ports and three nets that only join its cells
+# Labels of the slice's own cell: its ports and five nets that only join its cells
 PORTS = tuple("vdd vss rf_p rf_n en trim0 trim1 trim2 trim3 trim4 trim5 ibias out_p out_n".split())
-LABELS = PORTS + ("bulk_p", "bulk_n", "cm")
+LABELS = PORTS + ("bulk_p", "bulk_n", "cm", "gqp", "gqn")
 
 
 def magic(script, cwd):
@@ -114,11 +114,16 @@ def dac_en_on_m2(text):
     return text.replace("en m3 ", "en m2 ")
 
 
+def drop_drive_gqn(text):
+    return "".join(line for line in text.splitlines(True) if not line.startswith("gqn "))
+
+
 RUNS = {
     "good": (None, None, None),
     "no_plg": ("ed_bias", drop_bias_plg, "wurx_detector: ed_bias offers no metal for net plg"),
     "two_plg": ("ed_core", double_core_plg, "wurx_detector: ed_core offers 2 pieces for net plg, not one"),
     "en_m2": ("trim_dac", dac_en_on_m2, "wurx_detector: trim_dac offers m2 for en, which the slice cannot land on"),
+    "no_gqn": ("ed_drive", drop_drive_gqn, "wurx_detector: ed_drive offers no trunk for net gqn"),
 }
 
 

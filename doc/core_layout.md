@@ -6,7 +6,7 @@ The layouts of `ed_core` and `ed_bias` are drawn by `design/ed_core.tcl` and `de
 
 Each group of devices is a strip of fingers inside its own tap ring: a p-tap ring round nMOS, an n-tap ring in an n-well round pMOS. Below a strip runs a channel of metal2 bars, one for each source or drain net, and every metal1 column drops to the bar of its net. Above it runs a second channel with one bar for each gate net. A group of several rows has a tap strip between rows, so that no device lies more than 15 um from a tap. The bars cross the ring's sides, and the ring itself carries a bar on its lower side.
 
-The core draws its signal nodes `na`, `nb`, `da`, `db`, `pa`, `pb`, `out_p` and `out_n` as light nets (`eu::light` in `prim/draw.tcl`). A light net's bars cover only its own columns and are drawn at the minimum width of 0.14 um, and its metal1 drops are 0.14 um wide. Its columns carry metal1 only over their lowest contact, and the local interconnect runs the rest of the finger, which removes most of the coupling between neighbouring columns. The quad's `na` and `nb` columns are the exception (`eu::strapped`) and keep their full metal1, because about 70 ohm of local interconnect in series with each quad source costs 0.16 dB of gain in the schematic, and the extraction holds no wire resistance that would show it. Light nets whose columns lie apart may share a track, as `na` and `nb` do under the quad and the cascodes, and `out_n` and `out_p` under `Rcm`.
+The core draws its signal nodes `na`, `nb`, `da`, `db`, `pa`, `pb`, `out_p`, `out_n`, `gbp` and `gbn` as light nets (`eu::light` in `prim/draw.tcl`). A light net's bars cover only its own columns and are drawn at the minimum width of 0.14 um, and its metal1 drops are 0.14 um wide. Its columns carry metal1 only over their lowest contact, and the local interconnect runs the rest of the finger, which removes most of the coupling between neighbouring columns. The quad's `na` and `nb` columns are the exception (`eu::strapped`) and keep their full metal1, because about 70 ohm of local interconnect in series with each quad source costs 0.16 dB of gain in the schematic, and the extraction holds no wire resistance that would show it. Light nets whose columns lie apart may share a track, as `na` and `nb` do under the quad and the cascodes, and `out_n` and `out_p` under `Rcm`.
 
 Fingers shorter than 0.25 um normally stand apart, because the gate contacts of two neighbours would lie closer than the poly spacing. Neighbours on one gate net named in `eu::bridged` share their diffusion all the same, and their gate pads are joined into one bar of poly, local interconnect and metal1. The core names the cascode gates `vcn` and `vcp` and the enable gates `en` and `enb`, so the cascodes, the tail switch and the bleed switch are drawn like multi-finger devices of the kit. Each alternates its source and drain with the source on the outer columns, which is the arrangement that the schematic's diffusion areas assume.
 
@@ -27,11 +27,11 @@ The groups are stacked bottom to top and centred on one vertical axis. Every net
 
 Each generator refuses a size outside the kit's rules or its own plan with a message that names the size (`tests/test_generators.py`), and writes its SPICE subcircuit to `build/spice/`. Pairs and mirrors need L of at least 0.25 um, because their neighbouring fingers may sit on different gates. A group built with its spines left out (the last argument 0) relies on the cell's trunks to join its rows, so its own SPICE file then holds only when the trunks are there. The layout scripts refuse sizes that their floorplans cannot draw (`tests/test_layout_plans.py`).
 
-The layout differs from the schematic in the finger count of some devices, which LVS accepts after it merges parallel fingers. The nMOS mirror units, the CMFB pair and the bleed control units are drawn as two fingers of half the unit width. The pMOS units on `pbias` (`MPR`, `MP1` and `MP2` in the bias, `MBA` and `MBB` in the core) are single fingers at the schematic's width of 2 um, because `MPD` copies `pbias` at a size of its own (section Finger width and mirror ratios). A unit drawn in narrower fingers carries another current at the same gate voltage, so the core and the bias must be simulated both extracted or both from the schematic. An extracted core with the schematic bias once cut the supply current from 317 uA to 291 uA and drove the output common mode to 1.78 V. That was a hand run of the `cout` deck on a layout that was never committed, drawn before commit f317fc7, and the run is not recorded otherwise.
+The layout differs from the schematic in the finger count of some devices, which LVS accepts after it merges parallel fingers. The nMOS mirror units, the CMFB pair and the bleed control units are drawn as two fingers of half the unit width. The pMOS units on `pbias` (`MPR`, `MP1` and `MP2` in the bias, and `MBA` and `MBB` in the core, whose gates `gbp` and `gbn` take `pbias` through `RBBP` and `RBBN`) are single fingers at the schematic's width of 2 um, because `MPD` copies `pbias` at a size of its own (section Finger width and mirror ratios). A unit drawn in narrower fingers carries another current at the same gate voltage, so the core and the bias must be simulated both extracted or both from the schematic. An extracted core with the schematic bias once cut the supply current from 317 uA to 291 uA and drove the output common mode to 1.78 V. That was a hand run of the `cout` deck on a layout that was never committed, drawn before commit f317fc7, and the run is not recorded otherwise.
 
 ## Core floorplan
 
-The groups of `ed_core`, bottom to top, are listed below with the sizes that Magic's run of `design/ed_core.tcl` printed on the tree of the cascode revision (parent commit 49b738f).
+The groups of `ed_core`, bottom to top, are listed below with the sizes that Magic's run of `design/ed_core.tcl` printed on the tree of the reuse couplers (parent commit c445366).
 
 | group | devices | width by height (um) |
 |---|---|---|
@@ -40,7 +40,9 @@ The groups of `ed_core`, bottom to top, are listed below with the sizes that Mag
 | cmfb | `MA`, `MB`, common-centroid ABBA | 17.3 by 8.0 |
 | rdeg | `RDEG` in three 10 um strips, with a dummy at each end | 6.3 by 19.6 |
 | cdg | `CDG` in its own n-well on `csa` | 9.5 by 10.4 |
-| bleed | `MBS`, `MKD`, `MCA`, `MCB`, `MD`, `MBA`, `MBB` in one n-well on `vdd` | 27.4 by 33.2 |
+| cb | `CBP`, `CBN`, each in its own n-well on its gate node, with `RBBP` and `RBBN` between them | 32.0 by 23.8 |
+| fixed | `MBA`, `MBB` in an n-well on `vdd` | 6.9 by 14.1 |
+| bleed | `MBS`, `MKD`, `MCA`, `MCB`, `MD` in one n-well on `vdd` | 27.4 by 20.6 |
 | in | `M1`, `M2`, ABBA four times | 21.6 by 11.4 |
 | casp | `MKPA`, `MKPB` in an n-well on `vdd` | 6.2 by 8.0 |
 | quad | `MKNA`, `MKNB`, `M3` to `M6`, `MSN` | 11.4 by 26.1 |
@@ -51,19 +53,31 @@ The groups of `ed_core`, bottom to top, are listed below with the sizes that Mag
 | rb | `RB1P`, `RB1N`, `RBQP`, `RBQN` | 7.2 by 28.6 |
 | cin | `CP1`, `CN1`, each in its own n-well ring on its gate node | 46.7 by 13.4 |
 
-The cell measures 47.0 um by 321.5 um. Its width is set by the input couplers and the tail, and most groups are much narrower, so the slice floorplan can place narrow groups side by side.
+The cell measures 47.0 um by 351.7 um. Its width is set by the input couplers and the tail, and most groups are much narrower, so the slice floorplan can place narrow groups side by side.
 
 The quad source nodes `na` and `nb` carry only the quad's sources and two cascode drains. The pMOS cascodes therefore sit in their own small well right below the quad's ring, and the nMOS cascodes form the bottom row of that ring. Their `na` and `nb` bars and the quad's lie on one vertical line each, 1.6 um either side of the axis, and the trunks of `na` and `nb` run on those lines, so no bar of `na` or `nb` needs lengthening. The trunks of `pa` and `da` run next to them at 0.8 um and 2.4 um, with `vcp` on the axis. The single nets that must pass the quad keep to tracks at least 3.2 um from the axis.
 
 The quad is drawn in the schematic's two fingers of 6 um for each device, like its replica `MRQ` in the bias. Each cross-coupled pair runs ABBA with its source node on the two inner columns, and a dummy stands between the pairs and at each end, so that no `na` column faces an `nb` column. The cascodes are mirrored about the axis, `MKNA` and `MKPA` on the left with `da` and `pa` on their outer columns.
 
-The bleed row order runs from the switch `MBS` at the bottom through the diode's cascode `MKD` and the control row to the two rows of fixed units at the top, next to the input pair, so that `pa` and `pb` leave the group from its upper half. The two rows of fixed units hold `core_bleed_m` units each in the order ABBA repeated and cut in half, so the second row is the first mirrored. The count must therefore be even. The control row holds seven units a side and the two units of `MD` in the middle.
+The bleed row order runs from the switch `MBS` at the bottom through the diode's cascode `MKD` to the control row at the top, next to the input pair, so that `pa` and `pb` leave the group from its upper half. The control row holds seven units a side and the two units of `MD` in the middle. The fixed units stand in a ring of their own right below the bleed group (section Reuse couplers). Their two rows hold `core_bleed_m` units each in the order ABBA repeated and cut in half, so the second row is the first mirrored. The count must therefore be even.
 
 The bleeding sits below the input pair, so that `out_p` and `out_n` run only from the quad to the resistors. `RBQP` and `RBQN` stay with the input pair's bias resistors at the top, so the trunks of `gqp` and `gqn` run from the quad's gate bars up to `rb`, and the drive can land on them anywhere along that length.
 
+## Reuse couplers
+
+The fixed bleed units `MBA` and `MBB` reuse the RF input. Their gates `gbp` and `gbn` are driven from `rf_p` and `rf_n` through the couplers `CBP` and `CBN`, and they take `pbias` through `RBBP` and `RBBN`. The well of each coupler is on its gate node, so the well, bars and trunks of `gbp` and `gbn` all divide the coupled signal. The three groups on these nets are therefore drawn next to each other and kept small.
+
+The group `cb` is drawn by `reuse_couplers` in `design/ed_core.tcl`. `CBP` sits on the left and `CBN` on the right as its mirror image, and the resistor array stands between them with a dummy at each end and one between the two resistors. Each coupler is painted rather than taken from the kit's generator, because the generator draws its well round the poly ends too. Its well holds only the device and one tap in the outer corner, which makes it 59.1 um2 against 112.8 um2 for a device of the same size in a tap ring (7.1 fF at the 0.12 fF/um2 of the kit's Magic technology file). The `gbp` and `gbn` ends of the resistors lie at the top of the array, and the couplers' node bars lie on the same track, so one via of each trunk serves both. The gate contact of each coupler is placed below its outer end, where the bar of `rf_p` or `rf_n` runs out to its trunk.
+
+The fixed units form the group `fixed` right above `cb`, in a ring only as wide as their rows. A gate bar spans the whole width of its ring. In an uncommitted draft of this layout the fixed units kept their rows in the 27.4 um bleed ring, and there the bars put 6.4 fF between `gbp` and `gbn` and 26 fF on each. The trunks of `gbp` and `gbn` run 2.4 um either side of the axis, on the tracks that `da` and `db` take only from the input pair upwards, so that no other trunk runs beside them. They are drawn before the other trunks and span 17 um, from the couplers to the upper gate bars of the fixed units.
+
+The trunks of `pa` and `pb` now reach down past the bleed switch to the fixed units. Below the bleed control row no trunk would lie between them, so the trunk of `vcp` continues down between them to their lowest bars as a shield. Without the shield, the same draft gave 2.0 fF between `pa` and `pb`. The trunks of `rf_p` and `rf_n` start at the couplers, so the RF ports are now labelled beside the couplers and no longer at the top of the cell.
+
+The layout script refuses a coupler length below 0.585 um, the shortest gate that holds the gate contact. It also refuses a coupler width below 0.48 um, where the well would be narrower than the kit's 0.84 um, and a width that brings the gate contacts down to the `pbias` bar of the resistor array, which is 20.375 um at `core_rb_l` = 13 um.
+
 ## Signal nodes
 
-`scripts/net_caps.py` on the extraction of `signoff run signoff/detector.toml --only drc,lvs,pex -D merged=` (tree of the cascode revision) gives this wiring.
+`scripts/net_caps.py` on the extraction of `signoff run signoff/detector.toml --only drc,lvs,pex -D merged=` (tree of the reuse couplers, parent commit c445366) gives this wiring. The figures of `gbp` and `gbn` include the well of their coupler.
 
 | net | wiring (fF) | largest neighbours (fF) |
 |---|---|---|
@@ -71,14 +85,18 @@ The bleeding sits below the input pair, so that `out_p` and `out_n` run only fro
 | `nb` | 11.3 | `db` 3.3, `pb` 1.6, `vss` 1.5 |
 | `da` | 18.6 | `tail` 8.4, `na` 3.3, `vss` 1.6 |
 | `db` | 19.8 | `tail` 8.7, `vss` 3.7, `nb` 3.3 |
-| `pa` | 17.5 | `bls` 5.1, `vcp` 3.1, `vdd` 2.5 |
-| `pb` | 19.2 | `bls` 5.4, `vcp` 3.2, `vdd` 2.9 |
+| `pa` | 21.0 | `bls` 5.3, `vcp` 4.8, `vdd` 3.0 |
+| `pb` | 22.8 | `bls` 5.5, `vcp` 4.9, `vdd` 3.6 |
 | `out_p` | 22.3 | `vss` 8.5, `plg` 2.5, `cm` 2.2 |
 | `out_n` | 22.8 | `vss` 7.8, `cm` 2.5, `plg` 2.4 |
 | `vcn` | 4.5 | `vss` 2.3 |
-| `vcp` | 14.9 | `vdd` 3.8, `pb` 3.2, `pa` 3.1 |
+| `vcp` | 18.7 | `pb` 4.9, `pa` 4.8, `vdd` 3.9 |
 | `gqp` | 22.9 | `vss` 10.0, `g1p` 6.0, `gqn` 2.9 |
 | `gqn` | 22.4 | `vss` 9.2, `g1n` 6.0, `gqp` 2.9 |
+| `gbp` | 19.3 | `vss` 9.6, `gbn` 2.5, `vdd` 2.5 |
+| `gbn` | 19.4 | `vss` 9.4, `gbp` 2.5, `vdd` 2.3 |
+
+`pa` and `pb` carry 3.5 fF and 3.6 fF more than before the reuse couplers (17.5 fF and 19.2 fF), because their trunks now reach down to the fixed units. `gbp` and `gbn` stay below the 25 fF that `make wired` adds to each for the schematic runs.
 
 `na` and `nb` stay within the 15 fF that the architecture's studies assumed (Eupane architecture, Layout). Most of their wiring lies between the cascodes' own columns, where each `na` column faces a `da` or `pa` column across a gate, so it scales with the cascodes' total width. `db` reads 1.2 fF more than `da`, because the input pair's bar order (`da`, `tail`, `db`, `vss` from the strip down) puts `db` next to the bar of the dummies. Swapping `da` and `db` in that order swaps the difference.
 
@@ -101,11 +119,11 @@ The cell measures 30.7 um by 152.3 um. The three resistors of `res` each take th
 
 ## Results
 
-`signoff run signoff/detector.toml --only drc,lvs,pex -D merged= -j 2` on the tree of the cascode revision gives these results.
+`signoff run signoff/detector.toml --only drc,lvs,pex -D merged= -j 2` on the tree of the reuse couplers gives these results.
 
 | cell | DRC | LVS | extraction | area (um2) | wiring (fF) |
 |---|---|---|---|---|---|
-| `ed_core` | pass | pass, 41 devices and 21 ports | pass | 15,123 | 1,024 |
+| `ed_core` | pass | pass, 45 devices and 21 ports | pass | 16,549 | 1,091 |
 | `ed_bias` | pass | pass, 21 devices and 13 ports | pass | 4,672 | 311 |
 
 ## Finger width and mirror ratios

@@ -22,25 +22,39 @@ The load wells `bulk_p` and `bulk_n` and the common-mode sense node `cm` are lab
 
 ## Floorplan
 
-`design/wurx_detector.tcl` places the three built cells and joins them. It reads each cell's GDS and a list of the metal that the cell offers for landing (`build/gds/CELL.wires`, written by the cell's own script: the metal3 trunks of the core and the bias with their via2 pads, and the DAC's buses, ring edges and trim pins).
+`design/wurx_detector.tcl` places the four built cells and joins them. It reads each cell's GDS and a list of the metal that the cell offers for landing (`build/gds/CELL.wires`, written by the cell's own script: the metal3 trunks of the core, the drive and the bias with their via2 pads, and the DAC's buses, ring edges and trim pins).
 
 | region | contents |
 |---|---|
-| left | `ed_core`, 52.8 um by 327.3 um, its groups stacked on one vertical axis |
+| left, bottom | `ed_core`, 47.0 um by 321.5 um, its groups stacked on one vertical axis |
+| left, top | `ed_drive`, 47.0 um by 78.2 um, on the core's axis and 1.5 um above it |
 | middle | a channel of metal3 tracks, one a net, for the nets shared by two or more cells |
-| right, bottom | `ed_bias`, 30.7 um by 143.1 um |
+| right, bottom | `ed_bias`, 30.7 um by 152.3 um |
 | right, top | `trim_dac`, 52.9 um by 97.2 um, placed upside down so that its trim inputs face the top edge |
 
-Each connection runs in metal4 from a via3 on the cell's trunk or bus to the net's track. A greedy search gives every metal4 run its own height, keeps runs that overlap in x at least 0.3 um apart, and keeps each landing 0.72 um clear of the trunk's via2 pads, so that no metal3 notch is left. Where a trunk is too short to find a free height, the script lengthens it in metal3 along its own line, which is safe because the core and bias draw no other metal3 on a trunk's line. The DAC's supply rings are reached through a via stack 1.2 um outside its left edge.
+The drive sits on top of the core because the core's quad gate trunks run from the quad up to its gate bias resistors near the top edge. With both cells on one axis, `gqp` and `gqn` are mirror images of each other. Each rises from the top of the core's trunk in metal4 over the core's input couplers, where metal4 couples less to the couplers' gates than metal3 does, and drops onto the drive's trunk, which the drive places 15.2 um from the axis like the core. Should the two trunks come apart, the metal4 takes a jog halfway up the gap between the cells. The RF trunks of the core and the drive are joined with short metal3 jogs in the same gap, and `rf_p` and `rf_n` leave from the drive's trunks.
+
+Inside the drive, the quad couplers `CPQ` and `CNQ` sit at the bottom edge, so that the quad gates leave the cell at once. Each coupler's well holds only the capacitor and one tap in its outer top corner. The well is 59.2 um2, which is what the kit's minimum enclosures allow, against about twice that inside a generated n-tap ring. The loads `RLP` and `RLN` stand beside the couplers, so that each output bar runs from the load's head straight over its coupler. The pair sits 1.5 um above the couplers, and the output trunks up to it are 3.0 um (`aop`) and 4.2 um (`aon`) long. A metal2 lane above the pair joins the load rings to `vss`. The tail with its switch, the gate bias resistors and the input couplers follow upwards.
+
+Each connection to the channel runs in metal4 from a via3 on the cell's trunk or bus to the net's track. A greedy search gives every metal4 run its own height, keeps runs that overlap in x at least 0.3 um apart, and keeps each landing 0.72 um clear of the trunk's via2 pads, so that no metal3 notch is left. The quad gate runs are entered before the search, so that no other run crosses them. Where a trunk is too short to find a free height, the script lengthens it in metal3 along its own line, which is safe because the cells draw no other metal3 on a trunk's line. The DAC's supply rings are reached through a via stack 1.2 um outside its left edge.
 
 | pins | edge | layer |
 |---|---|---|
 | `vss`, `vdd`, `ibias`, `en` | bottom, at the foot of their tracks | metal3 |
 | `out_p`, `out_n` | left | metal4 |
-| `rf_p`, `rf_n` | top, on the core's trunks | metal3 |
+| `rf_p`, `rf_n` | top, on the drive's trunks | metal3 |
 | `trim0` to `trim5` | top, on the DAC's own pins | metal2 |
 
-Every nMOS group of every cell sits in its own p-tap ring and every n-well in its own n-tap ring. The bias and the DAC start 16 um right of the core, beyond the channel, so the DAC's switches and inverters sit at least that far from it. The slice measures 122.9 um by 329.3 um.
+`gqp` and `gqn` are labelled in the top cell on their jogs, like `cm`, `bulk_p` and `bulk_n`, so that testbenches can probe them. Every nMOS group of every cell sits in its own p-tap ring and every n-well other than the quad couplers' in its own n-tap ring. The bias and the DAC start 18 um right of the core and the drive, beyond the channel. The slice measures 118.9 um by 403.3 um (47,952 um2).
+
+The wiring capacitance of the quad gates and the drive outputs, summed with `scripts/net_caps.py` over Magic's extraction (`signoff run signoff/detector.toml --only drc,lvs,pex` and `make merged` on the working tree after commit 9a6f3dd, where all five cells pass DRC, LVS and extraction):
+
+| net | in its own cell (fF) | in the slice (fF) |
+|---|---|---|
+| `gqp` / `gqn` | 22.9 / 22.4 in `ed_core`, 3.6 / 3.6 in `ed_drive` | 28.5 / 28.3 |
+| `aop` / `aon` | 20.1 / 19.5 | 20.1 / 19.5 |
+
+Of each drive output's wiring, 7.3 fF goes to the substrate through the coupler's well (7.1 fF of it the well's area), and 1.75 fF goes to its own quad gate, which only adds to the coupling. `aop` carries 0.6 fF more than `aon`, because the pair's bar of `aop` is the outer one and its drops cross the other two bars. The join between the cells adds about 2 fF to each quad gate, 0.8 fF of it to the RF input under the core's couplers.
 
 ## Using the slice
 
