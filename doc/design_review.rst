@@ -1,15 +1,19 @@
 Design review findings
 ======================
 
-This page is the project's own table of the findings of the design review of
-the architecture, which was carried out on the plan before any design work.
-For every finding you will find the case in which the plan failed, its
-severity, the fix or the reason there is none, and the bench, run or issue that
-covers it. The architecture is the plan with these fixes in place. A status of
-"met" means the run that covers the finding exists and passes. A status of
-"in the design" means the fix is drawn but the run that covers it does not
-exist yet. A status of "open" means the fix is not built yet, and the issue
-that will build it is named.
+This page is the project's own table of the findings of the design reviews
+of the architecture. The first two reviews read the plan before any design
+work. The third read the revision after the first extraction with its studies,
+and the fourth built and ran the design that the revision leads to. For every
+finding you will find the case in which the plan failed, its severity, the fix
+or the reason there is none, and the bench, run or issue that covers it. The
+architecture is the plan with these fixes in place. A status of "met" means
+the run that covers the finding exists and passes, and "met on the schematic
+with wiring and wells" means that it passes on the wired schematic of the
+revised core, which is not extracted yet. A status of "in the design" means
+the fix is drawn but the run that covers it does not exist yet. A status of
+"open" means the fix is not built or its run does not pass, and the reason is
+given.
 
 Findings R1 to R10
 ------------------
@@ -251,3 +255,194 @@ give the figures of the extracted slice in the sign-off run on commit 63a76b1.
        count it as caught while ``spec:conv_gain`` fails without it, so it
        stands as the pending row ``detector:faults:outputs_swapped`` until
        that row passes
+
+
+Findings R16 to R27
+-------------------
+
+The third review (R16 to R21) read the revised plan and its studies, and the
+fourth (R22 to R27) built the design that the revision's lever table leads to
+and ran it. The statuses give the figures of the revised core on the schematic
+with wiring and wells, from ``signoff sim -j 3 -D
+schem=build/wired/{cell}.spice --schematic signoff/detector.toml gain
+bandwidth settle supply cm coupler trim dac curve gaintrim`` after ``make
+netlist wired`` on the tree of commit c445366 (Detector core runs on the
+schematic, section Revised core with wiring and wells), unless a status names
+another run.
+
+.. list-table:: Findings of the third and fourth reviews
+   :header-rows: 1
+   :widths: 5 27 8 27 23 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R16
+     - Behind an nMOS drive amplifier with loads from ``vdd``, the quad
+       coupler's gate follows ``vdd`` less the load drop while ``vb2`` hardly
+       moves. At ``ss_hot`` it sat 0.02 V below its well and the coupler left
+       accumulation (766 fF against 2040 fF). Loads short enough to hold 0.3 V
+       there took the gain from 22.23 dB to 18.12 dB.
+     - serious
+     - A pMOS drive pair with ``res_high_po`` loads to ``vss`` (outputs near
+       0.5 V), and each quad coupler turned round, with its gate on the quad gate
+       node and its well, source and drain on the drive output. The gate then
+       stays at least 0.5 V above the well (Quad drive note).
+     - The coupler rows ``coupler_input_gw``, ``coupler_drive_gw`` and
+       ``coupler_quad_gw`` with their ``_ff`` rows at every corner, and the
+       sizing script's coupler bias budget at the corners and crossings.
+     - met on the schematic with wiring and wells: ``CP1`` reads 1479.8 fF
+       with 0.64 V from gate to well at ``ss_hot``, its worst corner, and
+       ``CPQ`` keeps 0.77 V to 0.83 V with 384.3 fF to 398.1 fF. ``make
+       sizes`` at commit 1f7f4ee gives at least 0.639 V (``CP1`` at the ``ss``
+       cold crossing)
+   * - R17
+     - At 22 dB a ratio of 0.4 allows 50 mV of offset sigma, but the trim
+       spans about plus or minus 157 mV at ``tt``, so 500 samples need 43 mV or
+       less. Other seeds read 74.5 mV and 76.6 mV where the locked 40 read
+       56.7 mV, and one draw lay beyond any 6-bit DAC with 6.5 mV steps.
+     - serious
+     - The target is a sigma of at most 43 mV, or a ratio of at most 0.34 at
+       22 dB, measured over at least 200 draws. The main offset source is found
+       group by group, and the DAC step is sized for 6.5 mV at the corner with
+       the largest step.
+     - The offset group study (``scripts/offset_groups.py``, 200 draws), and
+       the 300-draw score of the ``trim`` bench.
+     - open: the ratio is 0.48 (107.89 mV at ``tt`` over 223.5 mV at
+       ``ss_hot``, 200 draws on commit 9e6e496) against 0.34. The quad's
+       threshold mismatch holds 96.5 % of the variance (commit 9a6f3dd). In the
+       wired run 2 of the 40 locked samples end outside 5 mV, the worst
+       (sample 23) at 103.1 mV. The DAC steps are 4.96 mV to 6.17 mV over the
+       corners. No 300-draw score of the revised core is recorded
+   * - R18
+     - Beside the drive, with only the fixed bleed units that its budget
+       leaves, the current reuse added 1.6 dB at ``ss_hot``, not the 2.0 dB to
+       2.3 dB measured with 18 units.
+     - minor
+     - The budget counts the measured 1.6 dB. Driving the controlled bleed's
+       gates too may add more.
+     - The reuse on the fixed bleed through ``CBP`` and ``CBN`` (commit
+       9e6e496), with the ``conv_gain`` rows.
+     - met on the schematic with wiring and wells: 26.98 dB at ``ss_hot``
+       with the reuse. The signal at ``ss_hot`` rose from 168.8 mV on commit
+       9a6f3dd to 223.5 mV, a change that also holds the wider drive enable
+       switch of commit 9e6e496. The controlled bleed is not driven
+   * - R19
+     - The plan's text put the DAC's zero-code unit on ``bulk_n``, which gives
+       ``Rdac Iu (2 code - 62)`` and zero at code 31. The built DAC puts it on
+       ``bulk_p``.
+     - minor
+     - The plan's text says ``bulk_p``.
+     - The architecture, section Trim DAC, and the zero-code unit of the
+       built DAC (R8).
+     - met: the architecture puts the unit on ``bulk_p``, and without
+       mismatch the offset at the best code is 0.25 mV to 0.31 mV at the five
+       corners
+   * - R20
+     - A row of the study table gave the figures of ``Rcm`` at 1000 um for a
+       netlist that holds 700 um. The 1000 um figures fail row 2 at ``ss_hot``
+       (2.85 MHz).
+     - minor
+     - The table gives the 700 um figures and names the 1000 um ones apart.
+     - The index of the studies (Studies of the quad drive and the
+       current-reuse bleeding).
+     - met in the document: the row of ``quad_drive_low_quad.spice`` names
+       ``Rcm`` 700 um, and the 1000 um figures stand apart in the text below the
+       table
+   * - R21
+     - 40 gain transients of 300 ns add up to 12,000 ns, more than the whole
+       bench table's 10,000 ns.
+     - minor
+     - With merged extracted fingers the 40-sample gain run stays in CI and
+       its time is recorded. If it grows, the quad side currents pick the samples
+       that run the transient.
+     - The CI budget (Eupane architecture, section CI budget) and
+       ``.ci/run``, which prints each step's wall time.
+     - met for the first slice: ``gaintrim`` took 14 s a sample at ``tt`` on
+       the merged extraction, and ``.ci/run`` ended in 24 min 5 s on two cores
+       (commit 4404a09, Detector slice note, section Run time). No CI time of the
+       revised slice is recorded yet
+   * - R22
+     - With ``Rcm`` removed for a gate-only sense, the devices' own output
+       resistance sets the output pole. The bandwidth fell to 3.01 MHz at ``fs``
+       and to 2.71 MHz at the ``ss`` crossing with low res and cap, which fails
+       row 2.
+     - serious
+     - The gate-only sense is withdrawn. The output resistance stays
+       resistive, and the outputs get lighter only by wiring, load drains and the
+       feed-forward capacitors.
+     - Keeping ``Rcm`` (``RCMP`` and ``RCMN``, 1000 um), with the
+       ``bandwidth`` and ``bandwidth_margin`` rows.
+     - met on the schematic with wiring and wells: 3.330 MHz (``ss_hot``) to
+       4.173 MHz (``ff_cold``), and 3.71 MHz at the ``ss`` cold crossing with
+       high res and cap. The crossing with low res and cap is not recorded for
+       the revised core
+   * - R23
+     - Without ``Rcm`` the offset sigma rose 1.41 times and the signal at
+       ``ss_hot`` 1.27 times, so the ratio went from 0.86 to 0.96. The trim step
+       followed the output resistance to 6.96 mV at ``fs``, where 0.5 LSB of DNL
+       at mid-scale leaves 5.2 mV.
+     - serious
+     - The lever counts as a loss and is withdrawn (R22). The DAC is sized for
+       6.5 mV at the corner with the largest step.
+     - Keeping ``Rcm``, the DAC sizing of commit 1f7f4ee (``Rdac`` segments of
+       3.6 um), and the ``offset_step`` row.
+     - met on the schematic with wiring and wells: the largest step is
+       4.96 mV (``ss_hot``) to 6.17 mV (``fs``). The ratio itself stays open
+       under R17
+   * - R24
+     - Behind the pMOS cascode ``MCA`` sees 0.39 V to 0.46 V while its diode
+       ``MD`` sees 1.13 V to 1.30 V. The mirror runs short, and the common mode
+       fell to 0.607 of ``vdd`` at ``ss_hot`` and 0.580 at the ``ss``, -40 C,
+       1.62 V crossing.
+     - minor
+     - ``MD`` sits behind a replica of the cascode, biased from the cascode
+       gate, and the loop's phase margin is checked again.
+     - The replica cascode ``MKD`` (2.5/0.15, gate ``vcp``), the ``cm_level``
+       and ``cm_phase_margin_deg`` rows, and the crossing run.
+     - met on the schematic with wiring and wells: 0.681 to 0.693 of ``vdd``
+       with 68.6 to 75.9 degrees over the corners, and 0.649 with 82.0 degrees at
+       the ``ss``, -40 C, 1.62 V crossing with high res and cap (``signoff sim
+       --corner ss_hot --at temp=-40`` on the tree of commit 41a9b46)
+   * - R25
+     - Each quad side carries 7.40 uA with a sigma of 1.16 uA over 300 draws,
+       37 % at four sigma against the rule's 50 %, while a side forced to 2.75 uA
+       moved the gain at ``ss_hot`` by only -0.44 dB.
+     - minor
+     - The rule becomes the gain itself, over the samples in CI and in
+       ``make mc``, with one ``ss_hot`` gain run on the most starved sample.
+     - The own row ``conv_gain_mc`` (``gaintrim`` bench, 40 samples at ``tt``
+       at the trimmed code).
+     - met on the schematic with wiring and wells: 29.82 dB to 31.05 dB over
+       the 40 samples, the least at sample 39. The ``ss_hot`` run on the most
+       starved sample waits for ``make mc``
+   * - R26
+     - The quad gates return through ``vb2`` (about 105 kOhm with ``RD`` at
+       80 um) against two couplers of 2.3 pF, about 0.5 us. At ``tt`` a quad gate
+       was 0.18 V high at 600 ns, and the output 27 % low at 300 ns (57 % at
+       ``ss_hot``).
+     - minor
+     - The review asked for a sleep level that tracks the enabled one or a
+       low-impedance ``vb2`` at enable. The design shrinks the quad couplers to
+       5/10 instead (about 390 fF, a sixth of the study's). A sleep-level replica
+       settled in 189 ns to 212 ns and was not kept (Quad drive note, section
+       Enable and sleep).
+     - The own row ``gq_settle_ns`` (``v(gqp)`` within 10 % of its mean over
+       500 ns to 600 ns by 100 ns after enable), with the ``settling`` rows.
+     - met on the schematic with wiring and wells: 15.8 ns (``ff_cold``) to
+       82.4 ns (``fs``), and 94.8 ns at the ``ss`` cold crossing. The
+       differential output settles in 182.0 ns to 193.1 ns
+   * - R27
+     - The upper ends of the revised current table add up to
+       160 + 130 + 20 + 25 + 13 uA, which is 348 uA.
+     - minor
+     - The tail and the drive together take at most 262 uA, and the slice at
+       most 320 uA.
+     - The sizing script's branch current budget, and the ``supply_current``
+       row.
+     - met on the schematic with wiring and wells: 252.9 uA for the tail and
+       the drive and 314.8 uA with the DAC at ``tt`` (``make sizes`` at commit
+       1f7f4ee), and 310.6 uA to 317.1 uA at 1.8 V over the corners

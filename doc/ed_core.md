@@ -1,18 +1,30 @@
 # Detector core
 
-`ed_core` is the self-mixing envelope detector of the slice: a double-balanced Gilbert cell whose two ports both take the RF input, so that the output carries the square of the input's envelope. The input pair `M1`/`M2` converts the RF voltage into current, and the quad `M3` to `M6`, in weak inversion, multiplies that current by the same RF voltage. A tone raises `out_p - out_n`. The conversion gain follows the doctoral dissertation on low-power wake-up receivers (Section 3.4.2, Eq. 3.17), `Acv = gm1 Ro / (4 n UT)`, less the losses of the couplers and of the pole at the quad's source nodes.
+`ed_core` is the self-mixing envelope detector of the slice. It is a double-balanced Gilbert cell whose two ports both take the RF input, so that the output carries the square of the input's envelope. The input pair `M1`/`M2` converts the RF voltage into current, and the quad `M3` to `M6`, near weak inversion, multiplies that current by the RF voltage that the quad drive `ed_drive` puts on its gates (Quad drive note). A tone raises `out_p - out_n`. The conversion gain follows the doctoral dissertation on low-power wake-up receivers (Section 3.4.2, Eq. 3.17), `Acv = gm1 Ro / (4 n UT)`, times the gain of the drive and less the losses of the couplers and of the pole at the quad's source nodes.
 
-The RF inputs sit at `vdd` in DC, so every gate is driven through a pfet_01v8 accumulation capacitor (`CP1`, `CN1`, `CPQ`, `CNQ`) and biased through a `res_high_po` resistor from `vb1` (input pair) or `vb2` (quad). The gate of each capacitor is on the RF input, above its well, so the capacitor stays in accumulation. The coupler bench shows this at every corner and at the `ss` cold crossing (Detector core runs on the schematic, section Couplers).
+The RF inputs sit at `vdd` in DC, so each gate on the signal path takes the RF through a pfet_01v8 accumulation capacitor whose gate is on the RF side and whose well, source and drain are on the biased node. `CP1` and `CN1` couple `rf_p` and `rf_n` into the input pair, which `RB1P` and `RB1N` bias from `vb1`. The quad gate nodes `gqp` and `gqn` take their DC level from `vb2` through `RBQP` and `RBQN` and their RF from the turned couplers `CPQ` and `CNQ` in `ed_drive`. Every coupler must keep its gate at least 0.5 V above its well, and the coupler rows check this at every corner (Detector core runs on the schematic, section Revised core with wiring and wells).
 
-Most of the tail current is bled into the quad's source nodes `na` and `nb` by pMOS sources, so that the quad and the loads carry only about 15 uA per side (15.14 uA per load at `tt` in `make sizes` at commit f6d32e1). Part of the bleeding is fixed (`MBA`, `MBB`) and part is set by the common-mode loop (`MCA`, `MCB`). The loads `M7` and `M8` are fixed pMOS current sources whose gate `plg` comes from a replica in `ed_bias`. The common-mode loop therefore trims the bleeding until the quad carries exactly the load current on each output, which holds the quad current against mismatch of the tail, the pair and the bleeding. Note that this departs from the architecture's plan, in which the loop drove the load gates. With the loads driven, the quad current would be the unregulated difference of the tail and the bleeding.
+## Cascoded source nodes
 
-Each load sits in its own n-well, `bulk_n` for `M7` and `bulk_p` for `M8`, which the DAC drives. Raising `bulk_p` against `bulk_n` weakens `M8`, so a rising trim code lowers `out_p - out_n`. The trim gain `gmb Ro` from the well difference to the output is 7.45 at `tt` (`make sizes` at commit f6d32e1).
+The RF current of `M1` reaches the quad only through the admittance at the quad's source nodes `na` and `nb`, where the quad's own transconductance competes with the capacitance of the node. Two cascodes keep every other drain off these nodes. `MKNA` and `MKNB` (nMOS, 24/0.15 in 4 fingers, gate `vcn`) stand between the input pair's drains `da`/`db` and `na`/`nb`. `MKPA` and `MKPB` (pMOS, 16/0.15 in 4 fingers, gate `vcp`) stand between the bleed drains `pa`/`pb` and `na`/`nb`. Each source node then holds only two quad sources and two cascode drains, and the quad's best offset-to-signal trade moves to a smaller, shorter device at less current. The quad is 12/0.35 in 2 fingers at about 7.4 uA a side, against 29/0.5 in the first slice. `ed_bias` sets `vcn` above `vb1` and `vcp` below `pbias` by the drop of a resistor (Detector bias note).
 
-`RCMP` and `RCMN` set the output resistance and sense the common mode at `cm`. The common-mode loop compares `cm` with `vref` in the pair `MA`/`MB`, whose split 10 uA tails are joined by the degeneration resistor `RDEG`. `MB` feeds the diode `MD`, which the control sources mirror. The loop's transconductance is about `2 k / (RDEG + 2 / gm)`, with `k` the ratio of `MCA` to `MD`, about 150 uS at `tt`. It is proportional and has no integrator, so the common mode moves with the current balance by about 7 mV per uA of imbalance. This transconductance cannot be lowered much, because the imbalance varies by about 16 uA over the corners and the level window is only 0.11 of `vdd` wide.
+## Bleeding and current reuse
 
-The sensing itself puts a pole near 8 MHz into the loop. Each `Rcm` carries about 17 fF of body capacitance at its `cm` end, and `cm` sees half of `Rcm`. Two pfet capacitors compensate the loop without lowering its transconductance. `CFP` and `CFN` bypass `RCMP` and `RCMN` with about 9 fF each, so that the sense network turns into a capacitive divider at high frequency and its pole becomes a pole and a zero an octave apart. `CDG` bypasses `RDEG` with about 160 fF, which adds a zero to the transconductance near the sense pole. The loop then crosses over at 21 MHz to 65 MHz with 70 to 78 degrees of phase margin (`doc/cm_loop.md`). `CFP` and `CFN` load each output by their 9 fF, because `cm` is a virtual ground for the differential signal, and cost about 7 % of the output bandwidth. Both kinds of capacitor are biased near 0 V, where the pfet is only weakly in accumulation and gives about 3 fF/um2, less than half of Cox. Their value therefore moves with the corner and the output offset, and the margins above include that.
+The tail `MT` has 28 units of 5 uA (140 uA by design, about 134 uA at `tt`). Most of each side's share is bled into `na` and `nb` by pMOS sources, so that the quad and the loads carry only about 7.4 uA a side. Part of the bleeding is fixed (`MBA`, `MBB`, 6 units or 30 uA a side) and part is set by the common-mode loop (`MCA`, `MCB`, 7 control units a side). The loads `M7` and `M8` (32/4 in 4 fingers) are fixed pMOS current sources whose gate `plg` comes from a replica in `ed_bias`. The common-mode loop therefore trims the bleeding until the quad carries the load current on each output, which holds the quad current against mismatch of the tail, the pair and the bleeding. Note that this departs from the architecture's plan, in which the loop drove the load gates. With the loads driven, the quad current would be the unregulated difference of the tail and the bleeding.
 
-While `en` is low, the tail, the bleeding and the CMFB tails are cut by series switches and `MSN`/`MSP` short the outputs. The gate lines of every mirror and the gate bias nodes stay biased in sleep, so that no large node has to be recharged at enable.
+The fixed bleed reuses the RF input. The gates of `MBA` and `MBB` sit on `gbp` and `gbn`, which take `pbias` through `RBBP` and `RBBN` (13 um) and the RF of `rf_p` and `rf_n` through the reuse couplers `CBP` and `CBN` (5/10, gate on the RF input, well on the gate node). A pMOS source carries less current as its gate rises, and the quad carries the current of `M1` less that of the bleed on the same node. The RF current of each bleed therefore adds to that of `M1` on its own side, at no DC cost.
+
+## Loads, trim and common mode
+
+Each load sits in its own n-well, `bulk_n` for `M7` and `bulk_p` for `M8`, which the DAC drives. Raising `bulk_p` against `bulk_n` weakens `M8`, so a rising trim code lowers `out_p - out_n`. On the schematic with wiring and wells the trim step at `tt` is 5.62 mV and its span 351 mV.
+
+`RCMP` and `RCMN` set the output resistance and sense the common mode at `cm`. The common-mode loop compares `cm` with `vref` in the pair `MA`/`MB`, whose split 10 uA tails are joined by the degeneration resistor `RDEG`. `MB` feeds the diode `MD` through `MKD`, and the control sources `MCA` and `MCB` mirror `MD`. Behind the pMOS cascodes the control sources see a low drain voltage. `MKD` (2.5/0.15, gate `vcp`) is a replica of that cascode at about its current density, and it gives `MD` about the same drain voltage. Without it the mirror ran short and the common mode fell to 0.580 of `vdd` at the `ss`, -40 C, 1.62 V crossing in the fourth review's study (design review R24). The loop's transconductance is about `2 k / (RDEG + 2 / gm)`, with `k` the ratio of `MCA` to `MD` (7 units to 2). It is proportional and has no integrator, so the common mode moves with the current balance. The level window is only 0.11 of `vdd` wide, and this transconductance cannot be lowered much without leaving it (Common-mode loop bench note).
+
+The sensing itself puts a pole near 8 MHz into the loop. Each `Rcm` carries about 17 fF of body capacitance at its `cm` end, and `cm` sees half of `Rcm`. Two kinds of pfet capacitor compensate the loop without lowering its transconductance. `CFP` and `CFN` bypass `RCMP` and `RCMN` with about 9 fF each, so that the sense network turns into a capacitive divider at high frequency and its pole becomes a pole and a zero an octave apart. `CDG` bypasses `RDEG` with about 160 fF, which adds a zero to the transconductance near the sense pole. `CFP` and `CFN` load each output by their 9 fF, because `cm` is a virtual ground for the differential signal, and cost about 7 % of the output bandwidth. Both kinds of capacitor are biased near 0 V, where the pfet is only weakly in accumulation and gives about 3 fF/um2, less than half of Cox. Their value therefore moves with the corner and the output offset. On the schematic with wiring and wells the loop keeps 68.6 to 75.9 degrees of phase margin over the corners.
+
+## Sleep
+
+While `en` is low, the tail, the bleeding and the CMFB tails are cut by series switches, and `MSN`/`MSP` short the outputs. The gate lines of every mirror and the gate bias nodes stay biased in sleep, so that no large node has to be recharged at enable. The quad gate nodes are the exception. The drive's outputs fall to `vss` in sleep and kick the quad gates through the quad couplers at enable (Quad drive note, section Enable and sleep).
 
 ## Ports
 
@@ -20,15 +32,18 @@ While `en` is low, the tail, the bleeding and the CMFB tails are cut by series s
 |---|---|---|
 | `vdd` | supply | 1.8 V supply |
 | `vss` | supply | ground and substrate |
-| `rf_p`, `rf_n` | input | RF input, coupled to the gates of the input pair and the quad |
+| `rf_p`, `rf_n` | input | RF input, coupled to the gates of the input pair (`CP1`, `CN1`) and of the fixed bleed (`CBP`, `CBN`) |
 | `en` | input | high turns on the tail, the bleed and the CMFB, low shorts `out_p` to `out_n` |
 | `enb` | input | inverse of `en` |
 | `nbias` | input | gate of the nMOS tail sources |
-| `pbias` | input | gate of the pMOS bleed sources |
+| `pbias` | input | bias of the fixed bleed gates through `RBBP` and `RBBN` |
 | `plg` | input | gate of the pMOS loads |
 | `vb1` | input | gate bias of the input pair |
-| `vb2` | input | gate bias of the quad |
+| `vb2` | input | gate bias of the quad, through `RBQP` and `RBQN` |
 | `vref` | input | reference of the CMFB pair |
+| `vcn` | input | gate of the nMOS cascodes `MKNA` and `MKNB` |
+| `vcp` | input | gate of the pMOS cascodes `MKPA` and `MKPB` and of the replica cascode `MKD` |
+| `gqp`, `gqn` | inout | quad gate nodes, biased here from `vb2` and driven by the quad couplers of `ed_drive` |
 | `out_p`, `out_n` | output | differential output |
 | `bulk_p`, `bulk_n` | input | n-wells of the loads `M8` and `M7` |
 | `cm` | output | output common mode, sensed by `RCMP` and `RCMN` |
@@ -89,10 +104,14 @@ Note that the quad devices `M3` to `M6` have their drain pin on `na` or `nb` and
 
 ## Design limits
 
-The pole at the quad's source nodes sets most of the design. The RF current of `M1` reaches the quad only through the admittance at `na`, in which the quad's own transconductance (`2 Iq / (n UT)`) competes with the drain, source and junction capacitance of that node. The sizing script puts this pole at 476 MHz at `ss_hot` (`make sizes` at commit f6d32e1), not far above the 405 MHz carrier. More quad current raises that pole but raises the output offset in proportion, and a larger quad lowers its mismatch but adds capacitance. The ratio of the offset sigma to the signal therefore stays near 0.6 to 0.7 for any quad current, so the gain that the trim range can cover is limited. This cut takes about 15 uA per side and a 270 uA tail, which leaves the supply within 5 uA of its limit (320.8 uA at `fs` in the sign-off run named in `doc/core_runs.md`).
+The offset now limits the design, not the gain. On the schematic with wiring and wells the gain is 26.98 dB at `ss_hot` and 30.67 dB at `tt`, and the least of the 40 locked samples reads 29.82 dB at its trimmed code (Detector core runs on the schematic, section Revised core with wiring and wells). The untrimmed offset sigma at `tt` is 107.89 mV over 200 draws on commit 9e6e496, and it comes almost entirely from the quad's threshold mismatch. The group study (`python3 scripts/offset_groups.py build/wired/wurx_detector.spice --seeds 200` on the wired netlist of commit 9a6f3dd, before the reuse) gave the quad 96.5 % of the variance and the loads 3.2 %, and every other group stayed at about the level of the resistors alone. The same study on commit 9e6e496, with the reuse, again found only the quad and the loads above the resistors.
 
-The quad's slope `1 / (n UT)` and its source pole both fall with temperature, so the gain at `ss_hot` lies 3.6 dB below `tt` in the sign-off run of `doc/core_runs.md`. `doc/core_runs.md` gives the figures of every corner and names the runs.
+Both the offset and the signal scale with the output resistance, so the figure that decides the design is the ratio of the offset sigma at `tt` to the signal at `ss_hot`. It is 0.48 (107.89 mV over 223.5 mV), against the 0.34 that 500 samples within the trim need (design review R17). Two of the 40 locked samples end outside 5 mV, and the worst (sample 23, 103.1 mV) starts beyond the trim span. A larger quad lowers the threshold mismatch but adds capacitance at `na` and `nb`, which lowers the signal. The sizing script sweeps the quad's width and length around the chosen size in the slice, and the offset-to-signal figure of 12/0.35 is 1.096 times the best that it found (`make sizes` at commit 1f7f4ee). The same script reads a ratio of 0.305 over 40 seeds, but on the schematic without wiring, where the signal is optimistic.
+
+The currents are close to their budgets. The tail and the drive carry 252.9 uA at `tt` against 262 uA, and the slice 314.8 uA with the DAC against 320 uA (`make sizes` at commit 1f7f4ee). The supply row reads 310.6 uA to 317.1 uA at 1.8 V on the schematic with wiring and wells. The stack of `M1`, the nMOS cascode, the quad and the load leaves `M1` 63 mV above its Vdsat at the `ss` crossing with low res and cap, -40 C and 1.62 V, against the 50 mV that the sizing script requires. The least margin in the slice is 52 mV, in the drive's pair (`make sizes` at commit 1f7f4ee).
+
+The output compresses above about 10 mV of input. From 10 mV to 30 mV it rises three times, not nine times as a square law would, and the gain at `tt` reads 30.72 dB at 30 mV and 21.22 dB at 100 mV (`signoff sim gain --at vin=0.03,0.1` on the tree of commit 1f7f4ee).
 
 ## Layout
 
-`design/ed_core.tcl` draws the core from the sizes file, and the Core and bias layout note describes the floorplan and the figures after extraction. The layout draws the quad as four fingers of 7.25 um for each device, with `na` and `nb` on the shared outer columns of each pair. The compensation capacitors `CFP` and `CFN` share one n-well on `cm` above the load pair, and `CDG` sits in its own n-well on `csa` above the degeneration. The bleed units `MBA` and `MBB` are single 2 um fingers like their reference `MPR` in the bias, and each pair of like units shares its drain column. The extraction adds about 44 fF of wiring to `na` and 46 fF to `nb`, which costs 2.6 dB of gain at `tt` (`make layout-probe` at commit f89121a, against 63 fF, 68 fF and 3.6 dB at commit d678693). The Core and bias layout note lists the steps between the two.
+`design/ed_core.tcl` draws the core from the sizes file, and the Core and bias layout note describes its floorplan and its figures after extraction. The cascodes sit next to the quad, so that `na` and `nb` each run on one vertical line beside the axis and carry only the quad's sources and two cascode drains. Their wiring is 11.3 fF each (`scripts/net_caps.py` on the extraction of `signoff run signoff/detector.toml --only drc,lvs,pex -D merged=` on the tree of commit 41a9b46), within the 15 fF that the wired schematic adds and against 44 fF and 46 fF in the first slice. The quad is drawn in the schematic's two fingers of 6 um for each device, like its replica `MRQ` in the bias. The reuse couplers `CBP` and `CBN` each sit in a small n-well of their own on their gate node, beside their bias resistors, and the fixed bleed units stand in a ring of their own right above them. The quad couplers are drawn in `ed_drive`, which the slice places above the core on the same axis (Detector slice note, section Floorplan).
