@@ -26,7 +26,7 @@ The load wells `bulk_p` and `bulk_n` and the common-mode sense node `cm` are lab
 
 | region | contents |
 |---|---|
-| left, bottom | `ed_core`, 47.0 um by 321.5 um, its groups stacked on one vertical axis |
+| left, bottom | `ed_core`, 47.0 um by 351.8 um, its groups stacked on one vertical axis |
 | left, top | `ed_drive`, 47.0 um by 78.2 um, on the core's axis and 1.5 um above it |
 | middle | a channel of metal3 tracks, one a net, for the nets shared by two or more cells |
 | right, bottom | `ed_bias`, 30.7 um by 152.3 um |
@@ -45,16 +45,16 @@ Each connection to the channel runs in metal4 from a via3 on the cell's trunk or
 | `rf_p`, `rf_n` | top, on the drive's trunks | metal3 |
 | `trim0` to `trim5` | top, on the DAC's own pins | metal2 |
 
-`gqp` and `gqn` are labelled in the top cell on their jogs, like `cm`, `bulk_p` and `bulk_n`, so that testbenches can probe them. Every nMOS group of every cell sits in its own p-tap ring and every n-well other than the quad couplers' in its own n-tap ring. The bias and the DAC start 18 um right of the core and the drive, beyond the channel. The slice measures 118.9 um by 403.3 um (47,952 um2).
+`gqp` and `gqn` are labelled in the top cell on their jogs, like `cm`, `bulk_p` and `bulk_n`, so that testbenches can probe them. Every nMOS group of every cell sits in its own p-tap ring and every n-well other than the quad couplers' in its own n-tap ring. The bias and the DAC start 18 um right of the core and the drive, beyond the channel. The slice measures 118.9 um by 433.6 um (51,556 um2).
 
-The wiring capacitance of the quad gates and the drive outputs, summed with `scripts/net_caps.py` over Magic's extraction (`signoff run signoff/detector.toml --only drc,lvs,pex` and `make merged` on the working tree after commit 9a6f3dd, where all five cells pass DRC, LVS and extraction):
+All sizes here and the wiring capacitance below come from `make layout merged` and `signoff run signoff/detector.toml --only drc,lvs,pex` at commit 2e40afb, where all five cells pass DRC, LVS and extraction. The capacitance is summed with `scripts/net_caps.py` over Magic's extraction:
 
 | net | in its own cell (fF) | in the slice (fF) |
 |---|---|---|
 | `gqp` / `gqn` | 22.9 / 22.4 in `ed_core`, 3.6 / 3.6 in `ed_drive` | 28.5 / 28.3 |
 | `aop` / `aon` | 20.1 / 19.5 | 20.1 / 19.5 |
 
-Of each drive output's wiring, 7.3 fF goes to the substrate through the coupler's well (7.1 fF of it the well's area), and 1.75 fF goes to its own quad gate, which only adds to the coupling. `aop` carries 0.6 fF more than `aon`, because the pair's bar of `aop` is the outer one and its drops cross the other two bars. The join between the cells adds about 2 fF to each quad gate, 0.8 fF of it to the RF input under the core's couplers.
+Of each drive output's wiring, 7.3 fF goes to the substrate inside the coupler cell, 7.1 fF of it through the well's area, and 1.75 fF goes to its own quad gate, which only adds to the coupling. `aop` carries 0.6 fF more than `aon`, because the pair's bar of `aop` is the outer one and its drops cross the other two bars. The join between the cells adds about 2 fF to each quad gate, 0.8 fF of it to the RF input under the core's couplers.
 
 ## Using the slice
 
