@@ -430,7 +430,7 @@ another run.
        5/10 instead (about 390 fF, a sixth of the study's). A sleep-level replica
        settled in 189 ns to 212 ns and was not kept (Quad drive note, section
        Enable and sleep).
-     - The own row ``gq_settle_ns`` (``v(gqp)`` within 10 % of its mean over
+     - The own row ``settling_quad_gate`` (figure ``settle.gq_settle_ns``) (``v(gqp)`` within 10 % of its mean over
        500 ns to 600 ns by 100 ns after enable), with the ``settling`` rows.
      - met on the schematic with wiring and wells: 15.8 ns (``ff_cold``) to
        82.4 ns (``fs``), and 94.8 ns at the ``ss`` cold crossing. The

@@ -275,7 +275,7 @@ def test_full_run_reproduces_sizes_file():
     assert printed == SIZES.read_text()
     for row in ("unit sigma", "DNL at 4 sigma", "output step at ss_hot", "largest drop 64 Iu Rdac", "78.75 uA",
                 "Acv x BW at ss_hot", "output offset sigma at tt", "supply with the DAC at tt",
-                "M1 gate node Rb (Cc + gate)", "Trim gain against the DAC's design value of 6",
+                "M1 gate node Rb (Cc + gate)", "Trim gain against the DAC budget's figure of each corner",
                 "headroom above Vdsat (least, ", "coupler gate above well (least, ",
                 "cosine of drive lag less na lag at tt", "cosine of drive lag less na lag at ss_hot",
                 "tail and drive at tt, review R27", "total with the DAC at tt, review R27",

@@ -1,6 +1,6 @@
 # Eupane
 
-Eupane is a Magic layout-primitive library for SKY130 and the 405 MHz self-mixing envelope detector slice of an implant's wake-up receiver that is built from it. Every device is a 1.8 V `nfet_01v8`, `pfet_01v8` or a `res_high_po` resistor, and every layout is drawn by the project's own Magic Tcl generators. The slice `wurx_detector` joins three cells: the self-mixing core `ed_core` (`doc/ed_core.md`), its bias `ed_bias` (`doc/ed_bias.md`) and the 6-bit bulk-trim DAC `trim_dac` (`doc/trim_dac.md`). The slice and its three cells are laid out and pass DRC, LVS and extraction, and its rows are held on the extracted slice. `doc/wurx_detector.md` is the user guide to the slice, with its ports, floorplan and results. `doc/core_layout.md` describes the layout of the core and bias, and `doc/core_runs.md` the schematic figures of the core.
+Eupane is a Magic layout-primitive library for SKY130 and the 405 MHz self-mixing envelope detector slice of an implant's wake-up receiver that is built from it. Every device is a 1.8 V `nfet_01v8`, `pfet_01v8` or a `res_high_po` resistor, and every layout is drawn by the project's own Magic Tcl generators. The slice `wurx_detector` joins four cells: the self-mixing core `ed_core` (`doc/ed_core.md`), the quad drive `ed_drive` (`doc/ed_drive.md`), their bias `ed_bias` (`doc/ed_bias.md`) and the 6-bit bulk-trim DAC `trim_dac` (`doc/trim_dac.md`). The slice and its four cells are laid out and pass DRC, LVS and extraction, and its rows are held on the extracted slice. `doc/offset_levers.md` records what was tried against the offset. `doc/wurx_detector.md` is the user guide to the slice, with its ports, floorplan and results. `doc/core_layout.md` describes the layout of the core and bias, and `doc/core_runs.md` the schematic figures of the core.
 
 ## Getting started
 
@@ -36,10 +36,10 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 | folder | contents |
 |---|---|
 | `prim/` | Magic Tcl primitive generators: transistor strips and rows, common-centroid pair, current mirror, well-isolated pMOS pair, resistor arrays, unit-current array, guard ring, and the stacking and trunk helpers of a cell |
-| `design/` | xschem schematics and symbols of `trim_dac`, `ed_core`, `ed_bias` and `wurx_detector`, the layout scripts of the three cells and the sizes file `sizes.tcl` |
+| `design/` | xschem schematics and symbols of `trim_dac`, `ed_core`, `ed_drive`, `ed_bias` and `wurx_detector`, the layout scripts of the cells, the sizes file `sizes.tcl` and the wiring and well estimates of the schematic runs `wiring.toml` |
 | `sizing/` | the sizing scripts of the DAC and of the core and bias, with their budgets |
 | `benches/` | ngspice testbenches and their post scripts |
-| `scripts/` | the schematic size check, the drawing script of the core schematics, the junction estimate of the schematic netlists, the layout probe, the wiring sum of an extracted net, the branch currents of the schematic and extracted slice, and the finger merge of the extracted netlists (`merge_fingers.py`) |
+| `scripts/` | the schematic size check, the drawing script of the core schematics, the junction estimate of the schematic netlists, the layout probe, the wiring sum of an extracted net, the branch currents of the schematic and extracted slice, the finger merge of the extracted netlists (`merge_fingers.py`), the wired schematic netlist (`wire_schematic.py`) and the offset study by device group (`offset_groups.py`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | unit tests, their inputs in `cases/` and the planted faults in `faults/` |
@@ -52,10 +52,10 @@ The schematic netlists are LVS netlists without diffusion areas. `make netlist` 
 
 ## Working on a bench
 
-While you design, `signoff sim signoff/detector.toml dac --corner tt` runs one bench on the extracted layout and prints all that it prints, and `--schematic` runs it on the schematic instead. Add `--samples 0` to leave out mismatch, and `-D merged=` to simulate Magic's own extraction with its fingers apart in place of the merged one. The slice benches are `gain`, `gaintrim`, `bandwidth`, `settle`, `supply`, `trim`, `curve`, `coupler` and `cm`. The `cm` bench is a command that breaks the common-mode loop in a copy of the netlist (`doc/cm_loop.md`). Two probes run outside the sign-off run: `make coupler-crossing` runs the coupler probe at the `ss` cold crossing, and `benches/am_check.sp` is the amplitude-modulated cross-check of the bandwidth (`doc/core_runs.md` says how it was run).
+While you design, `signoff sim signoff/detector.toml dac --corner tt` runs one bench on the extracted layout and prints all that it prints, and `--schematic` runs it on the schematic instead. The schematic carries no wiring and no n-well capacitance, so design figures come from the wired schematic: `make wired` adds the capacitors of `design/wiring.toml` to a copy of the netlist, and `-D schem=build/wired/{cell}.spice --schematic` simulates it. `python3 scripts/offset_groups.py build/wired/wurx_detector.spice` gives the untrimmed offset sigma with the mismatch of one device group at a time (about 10 minutes on 8 cores for 200 draws). Add `--samples 0` to leave out mismatch, and `-D merged=` to simulate Magic's own extraction with its fingers apart in place of the merged one. The slice benches are `gain`, `gaintrim`, `bandwidth`, `settle`, `supply`, `trim`, `curve`, `coupler` and `cm`. The `cm` bench is a command that breaks the common-mode loop in a copy of the netlist (`doc/cm_loop.md`). Two probes run outside the sign-off run: `make coupler-crossing` runs the coupler probe at the `ss` cold crossing, and `benches/am_check.sp` is the amplitude-modulated cross-check of the bandwidth (`doc/core_runs.md` says how it was run).
 
 ## Layout
 
-`make views` runs each cell's layout script (`design/trim_dac.tcl`, `design/ed_core.tcl`, `design/ed_bias.tcl`) in Magic, each in an empty folder of its own under `build/mag/`, and writes the GDS to `build/gds/`, together with a list of the metal that each cell offers the slice for landing (`build/gds/CELL.wires`). `design/wurx_detector.tcl` then places the three cells and joins them (`doc/wurx_detector.md`, section Floorplan). After that, `make views` extracts every cell with `signoff extract -D merged= signoff/detector.toml` into `build/extracted/`, and `scripts/merge_fingers.py` joins the parallel fingers of each extraction into one instance in `build/merged/`. The sign-off run simulates these merged netlists (`extracted = "$merged"` in the `[library]` table of `signoff/detector.toml`). The `-D merged=` empties that variable for the extraction, so that `signoff extract` writes Magic's own netlists instead of reading the merged ones that are made from them. The scripts read `design/sizes.tcl` and refuse sizes their floorplans cannot draw. Never edit a layout by hand. Change the sizes or the script, then run `make views` again. `doc/core_layout.md` explains how the core and bias are put together.
+`make views` runs each cell's layout script (`design/trim_dac.tcl`, `design/ed_core.tcl`, `design/ed_drive.tcl`, `design/ed_bias.tcl`) in Magic, each in an empty folder of its own under `build/mag/`, and writes the GDS to `build/gds/`, together with a list of the metal that each cell offers the slice for landing (`build/gds/CELL.wires`). `design/wurx_detector.tcl` then places the four cells and joins them (`doc/wurx_detector.md`, section Floorplan). After that, `make views` extracts every cell with `signoff extract -D merged= signoff/detector.toml` into `build/extracted/`, and `scripts/merge_fingers.py` joins the parallel fingers of each extraction into one instance in `build/merged/`. The sign-off run simulates these merged netlists (`extracted = "$merged"` in the `[library]` table of `signoff/detector.toml`). The `-D merged=` empties that variable for the extraction, so that `signoff extract` writes Magic's own netlists instead of reading the merged ones that are made from them. The scripts read `design/sizes.tcl` and refuse sizes their floorplans cannot draw. Never edit a layout by hand. Change the sizes or the script, then run `make views` again. `doc/core_layout.md` explains how the core and bias are put together.
 
 `make layout-probe` reads the extraction of `ed_core` and `ed_bias` that `make views` writes to `build/extracted/` (Magic's own, fingers apart) and runs the `cout`, `gain`, `bandwidth` and `quad_node` decks at `tt`, first with the schematic core and bias in the slice netlist and then with both extracted. `python3 scripts/net_caps.py build/extracted/ed_core.spice out_p out_n` lists the wiring capacitance of nets in an extracted netlist, largest neighbour first.

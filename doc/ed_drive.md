@@ -53,7 +53,7 @@ The DC output of the mixer goes with the cosine of the difference between the la
 
 `MAS` (gate `enb`) cuts the tail while `en` is low, and the outputs then rest at `vss` through the loads. It is as wide as the core's bleed switch (100 um in 20 fingers), so that its drop at the drive current matches that of `MPRS` under the `pbias` diode in `ed_bias` and every tail unit carries its 5 uA. With a 20 um switch the drive carried only 102 uA of its 120 uA.
 
-When `en` rises, the outputs rise to about 0.45 V to 0.6 V and kick the quad gates through `CPQ` and `CNQ`. The quad gates then recover through `RBQP`, `RBQN` and `vb2`, which has about 105 kOhm of source resistance with `RD` at 80 um (design review R26). The couplers are 5/10, about 390 fF each, a sixth of the 2.3 pF of the study, which keeps both the kick and its recovery short. The `gq_settle_ns` row asks for `v(gqp)` within 10 % of its mean over 500 ns to 600 ns by 100 ns after the enable edge. The wired run reads 15.8 ns to 82.4 ns over the corners, and 100 ns after enable the largest deviation of a quad gate is 3.6 % to 9.2 %.
+When `en` rises, the outputs rise to about 0.45 V to 0.6 V and kick the quad gates through `CPQ` and `CNQ`. The quad gates then recover through `RBQP`, `RBQN` and `vb2`, which has about 105 kOhm of source resistance with `RD` at 80 um (design review R26). The couplers are 5/10, about 390 fF each, a sixth of the 2.3 pF of the study, which keeps both the kick and its recovery short. The `settling_quad_gate` row asks for `v(gqp)` within 10 % of its mean over 500 ns to 600 ns by 100 ns after the enable edge. The wired run reads 15.8 ns to 82.4 ns over the corners, and 100 ns after enable the largest deviation of a quad gate is 3.6 % to 9.2 %.
 
 A sleep level that holds the outputs near their enabled level was tried in a study netlist and not kept. There the loads were switched off in sleep and a replica held the outputs. At enable the tail turned on after the loads, the outputs dipped to 0.14 V, and the settling grew to 189 ns to 212 ns.
 
@@ -75,7 +75,7 @@ The figures come from two runs. The sizing script (`make sizes` at commit 1f7f4e
 | `CAP` gate above well | 1.62 V to 1.98 V | at least 0.5 V (`coupler_drive_gw`) | wired run |
 | `CPQ` at 405 MHz | 384.3 fF to 398.1 fF | at least 352.75 fF (`coupler_quad_ff`) | wired run |
 | `CPQ` gate above well | 0.77 V to 0.83 V | at least 0.5 V (`coupler_quad_gw`) | wired run |
-| quad gate settling after enable | 15.8 ns (`ff_cold`) to 82.4 ns (`fs`) | at most 100 ns (`gq_settle_ns`) | wired run |
+| quad gate settling after enable | 15.8 ns (`ff_cold`) to 82.4 ns (`fs`) | at most 100 ns (`settling_quad_gate`) | wired run |
 | RF input capacitance per pin | 303.5 fF (`ss_hot`) to 319.3 fF (`ff_cold`), 309 fF at `tt` | | wired run, `coupler` bench |
 | RF input parallel resistance per pin | 6.3 kOhm (`ss_hot`), 5.4 kOhm (`tt`), 4.5 kOhm (`ff_cold`) | | wired run, `coupler` bench |
 

@@ -1,6 +1,6 @@
 # Detector slice
 
-`wurx_detector` is the 405 MHz self-mixing envelope detector slice of the wake-up receiver. It joins three cells: the detector core `ed_core` (`doc/ed_core.md`), its bias `ed_bias` (`doc/ed_bias.md`) and the 6-bit bulk-trim DAC `trim_dac` (`doc/trim_dac.md`). The RF input comes from the LNA's tank at `vdd` in DC. The output is a differential baseband voltage whose change is the square of the input envelope, about 90 mV for a 10 mV tone at `tt` after extraction. The DAC moves the n-wells of the two core loads against each other to cancel the output offset.
+`wurx_detector` is the 405 MHz self-mixing envelope detector slice of the wake-up receiver. It joins four cells: the detector core `ed_core` (`doc/ed_core.md`), the quad drive `ed_drive` (`doc/ed_drive.md`), their bias `ed_bias` (`doc/ed_bias.md`) and the 6-bit bulk-trim DAC `trim_dac` (`doc/trim_dac.md`). The RF input comes from the LNA's tank at `vdd` in DC. The output is a differential baseband voltage that rises with the square of the input envelope, about 340 mV for a 10 mV tone at `tt` after extraction. The DAC moves the n-wells of the two core loads against each other to cancel the output offset.
 
 ## Ports
 
@@ -14,7 +14,7 @@
 | `ibias` | input | 5 uA into the pin | reference current, sunk by a diode-connected nMOS in `ed_bias` |
 | `out_p`, `out_n` | output | common mode near 2/3 `vdd` | differential baseband output, 50 fF load each |
 
-The input range of 1 mV to 100 mV is the specification's, and nothing above 10 mV has been measured yet. The `curve` bench steps the tone through 1 mV, 3.16 mV and 10 mV only, and the gain curve up to 100 mV waits for its characterisation run (`characterisation:gain_curve` in `signoff/pending`).
+The input range of 1 mV to 100 mV is the specification's. The `curve` bench steps the tone through 1 mV, 3.16 mV and 10 mV, and the gain bench was run once at 30 mV and 100 mV on the wired schematic (Detector core runs on the schematic, section Revised core with wiring and wells). The output compresses above about 10 mV and reaches about 1.15 V at 100 mV, and the gain curve over the whole range waits for its characterisation run (`characterisation:gain_curve` in `signoff/pending`). The RF inputs load the LNA's tank with about 310 fF each, 304 fF to 319 fF over the corners, with about 5.4 kOhm in parallel at `tt` (`coupler` bench).
 
 Polarity: a tone raises `out_p - out_n`. A rising code raises `V(bulk_p) - V(bulk_n)` and so lowers `out_p - out_n`. The gain benches print a gain of -200 dB when a tone lowers the output, so that a swapped connection fails the gain rows with a figure. The trim bench stops with an error when a rising code raises the output.
 
@@ -58,51 +58,52 @@ Of each drive output's wiring, 7.3 fF goes to the substrate inside the coupler c
 
 ## Using the slice
 
-Feed `ibias` from a 5 uA source of its own, outside the `vdd` pin's current. Drive `rf_p` and `rf_n` at `vdd` in DC with the RF in opposite phase. Hold the trim code while the slice is enabled, and find the code with the smallest `|out_p - out_n|` with no input. The trim range is about plus or minus 167 mV at the output in steps of about 5.3 mV at `tt` after extraction.
+Feed `ibias` from a 5 uA source of its own, outside the `vdd` pin's current. Drive `rf_p` and `rf_n` at `vdd` in DC with the RF in opposite phase. Hold the trim code while the slice is enabled, and find the code with the smallest `|out_p - out_n|` with no input. The trim range is about plus or minus 175 mV at the output in steps of about 5.6 mV at `tt` after extraction. In sleep the slice draws about 25 uA from `vdd`, because the bias lines stay charged, besides the 5 uA of `ibias`.
 
-After `en` rises, the differential output settles within 150 ns at every corner and the output common mode within 120 ns (see Results), so a comparator behind the slice must not sample in the first 150 ns.
+After `en` rises, the differential output settles within 207 ns at every corner and the output common mode within 130 ns (see Results), so a comparator behind the slice must not sample in the first 210 ns.
 
 ## Results
 
-All figures are from the sign-off run of `.ci/run` on a clean clone of commit 4404a09, on the extracted slice with its parallel fingers joined (Magic extraction with wiring capacitance, no wire resistance, section Merged extraction). The sign-off run on commit fc5453b gave the same figures, apart from the DAC rows, which moved by less than 0.000001 LSB when the `dac` bench took the real loads. A bold figure misses its limit.
+All figures are from `signoff run signoff/detector.toml` on commit 41a9b46, on the extracted slice with its parallel fingers joined (Magic extraction with wiring capacitance, no wire resistance, section Merged extraction). A bold figure misses its limit. The same rows on the schematic with wiring and wells are in Detector core runs on the schematic, section Revised core with wiring and wells.
 
 | row | figure | `tt` | `ss_hot` | `ff_cold` | `fs` | `sf` | limit |
 |---|---|---|---|---|---|---|---|
-| `conv_gain` | gain at 10 mV, 405 MHz (dB) | **19.10** | **15.07** | 22.14 | **18.66** | **19.55** | at least 21 |
-| `bandwidth` | output bandwidth (MHz) | 4.13 | 4.05 | 4.70 | 4.09 | 4.19 | at least 3 |
-| `bandwidth_settling` | the same, own row of the settling budget (MHz) | **4.13** | **4.05** | 4.70 | **4.09** | **4.19** | at least 4.6 |
-| `settling` | differential settling after enable (ns) | 93 | 142 | 121 | 88 | 99 | at most 300 |
-| `supply_current` | current into `vdd` at 1.8 V (uA) | 320.2 | 320.5 | 317.4 | 320.9 | 319.6 | at most 325 |
-| `offset_corners` | offset at the best code, no mismatch (mV) | 0.27 | 0.24 | 0.26 | 0.30 | 0.24 | at most 5 |
-| `offset_step` | largest trim step (mV) | 5.35 | 4.64 | 5.29 | 5.88 | 4.84 | at most 6.5 |
+| `conv_gain` | gain at 10 mV, 405 MHz (dB) | 30.61 | 26.86 | 33.69 | 30.45 | 30.74 | at least 21 |
+| `bandwidth` | output bandwidth (MHz) | 3.66 | 3.47 | 4.23 | 3.67 | 3.65 | at least 3 |
+| `bandwidth_margin` | the same, own margin row (MHz) | 3.66 | 3.47 | 4.23 | 3.67 | 3.65 | at least 3.3 |
+| `settling` | differential settling after enable (ns) | 200.5 | 206.7 | 202.9 | 195.6 | 203.0 | at most 300 |
+| `settling_margin` | the same, own margin row (ns) | **200.5** | **206.7** | **202.9** | 195.6 | **203.0** | at most 200 |
+| `settling_quad_gate` | quad gate within 10 % after enable (ns) | 92.3 | 85.0 | 23.4 | 89.7 | 92.2 | at most 100 |
+| `supply_current` | current into `vdd` at 1.8 V (uA) | 314.5 | 315.7 | 310.3 | 316.7 | 312.3 | at most 325 |
+| `offset_corners` | offset at the best code, no mismatch (mV) | 0.28 | 0.25 | 0.28 | 0.31 | 0.25 | at most 5 |
+| `offset_step` | largest trim step (mV) | 5.56 | 4.86 | 5.53 | 6.12 | 5.03 | at most 6.5 |
 | `dac_dnl_corners` | DAC DNL, no mismatch (LSB) | 0.095 | 0.103 | 0.094 | 0.096 | 0.094 | at most 0.5 |
-| `cm_level` | output common mode (of `vdd`) | 0.675 | 0.631 | 0.707 | 0.685 | 0.664 | 0.61 to 0.72 |
-| `cm_settle_ns` | common-mode settling after enable (ns) | 85 | **120** | 59 | 83 | 92 | at most 100 |
-| `cm_phase_margin_deg` | common-mode loop phase margin (degrees) | 74.6 | 64.8 | 86.7 | 70.3 | 78.5 | at least 60 |
-| `conv_gain_coupler_input` | input coupler (fF) | 1553 | 1467 | 1611 | 1533 | 1570 | at least 1200 |
-| `conv_gain_coupler_quad` | quad coupler (fF) | 1498 | 1367 | 1581 | 1474 | 1520 | at least 1200 |
-| `square_law` (stretch) | square-law deviation (dB) | 0.16 | 0.13 | 0.20 | | | at most 1 |
-| `band_flatness` (stretch) | gain spread over 401 MHz to 406 MHz (dB) | 0.15 | 0.18 | 0.11 | | | at most 0.5 |
+| `cm_level` | output common mode (of `vdd`) | 0.689 | 0.680 | 0.693 | 0.693 | 0.683 | 0.61 to 0.72 |
+| `cm_settle_ns` | common-mode settling after enable (ns) | 99.3 | **130.2** | **116.2** | 98.9 | 93.2 | at most 100 |
+| `cm_phase_margin_deg` | common-mode loop phase margin (degrees) | 73.4 | 62.6 | 89.1 | 69.1 | 77.0 | at least 60 |
+| `coupler_input_ff` | input coupler `CP1` (fF) | 1557 | 1477 | 1613 | 1538 | 1574 | at least 1411 |
+| `coupler_drive_ff` | drive coupler `CAP` (fF) | 1665 | 1655 | 1668 | 1664 | 1666 | at least 1411 |
+| `coupler_quad_ff` | quad coupler `CPQ` (fF) | 394.0 | 386.6 | 399.9 | 393.6 | 394.5 | at least 352.75 |
+| `coupler_*_gw` | least gate above well of the three couplers (V) | 0.82 | 0.64 | 0.86 | 0.78 | 0.81 | at least 0.5 |
+| `square_law` (stretch) | square-law deviation (dB) | 0.33 | 0.31 | 0.35 | | | at most 1 |
+| `band_flatness` (stretch) | gain spread over 401 MHz to 406 MHz (dB) | 0.19 | 0.22 | 0.14 | | | at most 0.5 |
 
-The mismatch rows run 40 samples at `tt`. Each group of merged fingers draws its mismatch once, so these samples are not those of the flat extraction in earlier runs.
+The mismatch rows run 40 samples at `tt`.
 
 | row | figure | least | worst | limit |
 |---|---|---|---|---|
-| `offset` | offset at the best code (mV) | 0.16 | **27.67** (sample 5) | at most 5 |
-| `conv_gain_mc` | gain at the trimmed code (dB) | **19.43** (best, sample 28) | **18.77** (sample 7) | at least 21 |
+| `offset` | offset at the best code (mV) | 0.03 | **80.0** (sample 11), 7 of 40 outside | at most 5 |
+| `conv_gain_mc` | gain at the trimmed code (dB) | 31.19 (best, sample 35) | 29.54 (sample 12) | at least 21 |
 | `dac_dnl` | DAC DNL (LSB) | 0.015 | 0.249 (sample 8) | at most 0.5 |
 | `dac_inl` (stretch) | DAC INL (LSB) | 0.015 | 0.136 (sample 8) | at most 0.5 |
 
-The slice measures 122.9 um by 329.3 um, 40,467 um2, against the stretch goal of 20,000 um2.
+The slice measures 118.9 um by 433.6 um, 51,556 um2, against the stretch goal of 20,000 um2.
 
-Three of the binding rows are met at every corner after extraction: `bandwidth`, `settling` and `supply_current`. Two are not:
-
-- `conv_gain` misses at four corners. The schematic reads 21.53 dB at `tt` and 18.01 dB at `ss_hot` (`signoff sim --schematic` on the loop compensation, commit 8c7e413), so the schematic itself misses at `ss_hot`, and the wiring of the quad source nodes and of the outputs costs a further 2.4 dB at `tt` and 2.9 dB at `ss_hot`. The signal-net study cut the layout's cost at `tt` from 3.6 dB to this figure, and none of the layout changes it tried went further (Core and bias layout note, section Signal-net study). The remedy lies in the circuit's `gm1 / Cout`.
-- `offset` misses at one sample of 40. The untrimmed offset has a sigma of 84 mV over the 40 samples, against the 42 mV that a trim range of plus or minus 167 mV covers at four sigma. Sample 5 starts at -223 mV, beyond its range of 375 mV, so it stops at code 0 with 27.7 mV. The other 39 trim within 3 mV. A score of 300 draws of the `trim` bench (`signoff sim signoff/detector.toml trim --corner tt --samples 300` on commit 8190108) found 8 samples outside 5 mV, the worst at 86.4 mV (sample 87), with an untrimmed sigma of 77.9 mV. In 11 of those 300 samples the largest trim step exceeds 6.5 mV, up to 7.10 mV (sample 32), although `offset_step` holds at every corner without mismatch.
-
-The own row `bandwidth_settling` (4.6 MHz, which the settling budget assumed) misses at four corners, and the differential settling still meets its 300 ns with more than 150 ns to spare. The common-mode loop settles within 100 ns except at `ss_hot` (120 ns): at enable the tail turns on before the bleeding and pulls the common mode down to 0.19 V, and the recovery from there takes the time (Common-mode loop bench note).
+Every binding row but the offset is met at every corner after extraction. The offset misses at 7 of 40 samples, because the untrimmed offset sigma (105.3 mV over 300 draws of the wired schematic) is about twice what the trim span covers. The quad's threshold mismatch gives 96.5 % of it, and the recorded attempts against it are in `doc/offset_levers.md`. Two own rows miss after extraction while they hold on the wired schematic: the differential settling reads 196 ns to 207 ns against the 200 ns margin (182 ns to 193 ns on the schematic), and the common mode settles in 116 ns at `ff_cold` and 130 ns at `ss_hot` against 100 ns (33 ns to 78 ns on the schematic). Both stand in `signoff/pending`.
 
 ## Quad current
+
+This section and the next hold the figures of the first slice (commit 49b738f), before the cascodes and the quad drive.
 
 Each quad side carries the tail current of its input device less the fixed and the controlled bleeding, about 128 uA less 81 uA and 33 uA at `tt`. The common-mode loop sets the sum of both sides to the load current, but not their difference, so the mismatch of `M1`/`M2`, `MBA`/`MBB` and `MCA`/`MCB` moves current from one side to the other. A side keeps its mixing only while it carries current, so the budget asks for at least half the nominal 15 uA on each side at four sigma.
 
