@@ -215,6 +215,25 @@ def test_isopair_keeps_drain_of_b(outcomes):
     assert "Xb0 y z vdd wb" in message, message
 
 
+# Short fingers share a column only on a bridged gate net, and fingers from L = 0.25 um always do.
+# Two fingers are l + 0.58 wide, plus l + 0.29 when they share and l + 0.85 when they stand apart.
+WIDTHS = {
+    "set eu::bridged {}; eu::strip_width 0.15 {{g a b} {g b a}}": 0.15 + 0.58 + 0.15 + 0.85,
+    "set eu::bridged {g}; eu::strip_width 0.15 {{g a b} {g b a}}": 0.15 + 0.58 + 0.15 + 0.29,
+    "set eu::bridged {g}; eu::strip_width 0.15 {{g a b} {h b a}}": 0.15 + 0.58 + 0.15 + 0.85,
+    "set eu::bridged {g}; eu::strip_width 0.15 {{g a b} {g c a}}": 0.15 + 0.58 + 0.15 + 0.85,
+    "set eu::bridged {}; eu::strip_width 0.25 {{g a b} {h b a}}": 0.25 + 0.58 + 0.25 + 0.29,
+}
+
+
+@pytest.mark.parametrize("call", WIDTHS)
+def test_short_fingers_share_only_on_a_bridged_gate(tmp_path, call):
+    print(f"measuring: {call}")
+    (caught, message), = generate(tmp_path, [call])
+    assert not caught, message
+    assert float(message) == pytest.approx(WIDTHS[call])
+
+
 @pytest.mark.parametrize("name, value, words", [
     ("dac_n_ref", "5", "four reference units, not 5"),
     ("dac_r_nseg", "3", "two segments per load, not 3"),
