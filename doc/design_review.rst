@@ -406,7 +406,9 @@ another run.
      - met on the schematic with wiring and wells: 0.681 to 0.693 of ``vdd``
        with 68.6 to 75.9 degrees over the corners, and 0.649 with 82.0 degrees at
        the ``ss``, -40 C, 1.62 V crossing with high res and cap (``signoff sim
-       --corner ss_hot --at temp=-40`` on the tree of commit 41a9b46)
+       --schematic --corner ss_hot --at temp=-40`` on the wired schematic of
+       commit 41a9b46). After extraction the level reads 0.680 to 0.693 with
+       62.6 to 89.1 degrees (sign-off run on commit 41a9b46)
    * - R25
      - Each quad side carries 7.40 uA with a sigma of 1.16 uA over 300 draws,
        37 % at four sigma against the rule's 50 %, while a side forced to 2.75 uA

@@ -68,7 +68,7 @@ The `coupler` bench reads each capacitance from a copy of the coupler biased at 
 
 ### Crossing
 
-The crossing with `ss` devices and high res and cap at -40 C and 1.62 V gives these figures (`signoff sim --corner ss_hot --at temp=-40` on the tree of commit 41a9b46, output folder `build/runs/cm_sscold_41a9b46`).
+The crossing with `ss` devices and high res and cap at -40 C and 1.62 V gives these figures (`signoff sim -D schem=build/wired/{cell}.spice --schematic --corner ss_hot --at temp=-40` on the wired schematic of commit 41a9b46).
 
 | figure | result | limit |
 |---|---|---|
