@@ -111,30 +111,18 @@ for {set k 0} {$k < 2} {incr k} {
 }
 lappend groups fixed [eu::rows ed_core_fixed pfet $rows vdd 0]
 
-# Map x on side A to the side being drawn
-proc side_x {x} {
-    upvar 1 mirror mirror width width
-    return [expr {$mirror ? $width - $x : $x}]
-}
-
 # Draw the reuse couplers, A on the left and B mirrored on the right, each with source, drain
 # and well on its node and its gate on its RF input, and place the bias resistor array
-# between them with its node ends on top. Each well holds only its device and one tap,
-# because the well loads the bleed gates. The device is painted here, since the kit's
-# generator draws its well round the poly ends as well.
+# between them with its node ends on top
 proc reuse_couplers {cell w l chain_cell chain gap nets} {
     dict with nets {}
-    set diff_left 0.79
-    set diff_right [expr {$diff_left + $l + 0.58}]
-    set well_right [expr {$diff_right + 0.18}]
-    set chain_x [expr {$well_right + $gap}]
+    set chain_x [expr {[eu::tight_capacitor_width $l] + $gap}]
     set width [expr {2 * $chain_x + [dict get $chain width]}]
 
     # Put the node bars on the array's track of the node ends
     set node_y [lindex [dict get $chain bars $na] 0 0]
     set y1 [expr {$node_y + 0.2}]
-    set y0 [expr {$y1 - $w}]
-    set gate_y [expr {$y0 - 0.325}]
+    set gate_y [expr {$y1 - $w - 0.325}]
 
     # Take the array's lowest vss bar only, the ring's, which leaves the couplers' height clear
     set bars [dict create]
@@ -153,47 +141,13 @@ proc reuse_couplers {cell w l chain_cell chain gap nets} {
     eu::spice_reset
     box values [eu::iu $chain_x] 0um [eu::iu $chain_x] 0um
     getcell $chain_cell child 0 0
-    foreach side {a b} node [list $na $nb] gate [list $ga $gb] {
-        set mirror [expr {$side eq "b"}]
-
-        # Paint the well with a step round the corner tap, then the tap and the device
-        eu::rect nwell [side_x [expr {$diff_left - 0.18}]] [expr {$y0 - 0.18}] [side_x $well_right] [expr {$y1 + 0.18}]
-        eu::rect nwell [side_x 0] [expr {max($y1 - 0.66, $y0 - 0.18)}] [side_x [expr {$diff_left - 0.18}]] [expr {$y1 + 0.18}]
-        eu::rect nsd [side_x 0.18] [expr {$y1 - 0.41}] [side_x 0.52] $y1
-        eu::rect nsc [side_x 0.265] [expr {$y1 - 0.29}] [side_x 0.435] [expr {$y1 - 0.12}]
-        eu::rect li [side_x 0.265] [expr {$y1 - 0.41}] [side_x 0.435] $y1
-        eu::rect mcon [side_x 0.265] [expr {$y1 - 0.29}] [side_x 0.435] [expr {$y1 - 0.12}]
-        eu::rect m1 [side_x 0.235] [expr {$y1 - 0.41}] [side_x 0.465] $y1
-        eu::via1 [side_x 0.35] $node_y
-        eu::rect pdiff [side_x $diff_left] $y0 [side_x $diff_right] $y1
-        eu::rect pfet [side_x [expr {$diff_left + 0.29}]] $y0 [side_x [expr {$diff_right - 0.29}]] $y1
-        eu::rect poly [side_x [expr {$diff_left + 0.29}]] [expr {$y0 - 0.13}] [side_x [expr {$diff_right - 0.29}]] $y0
-        eu::rect poly [side_x [expr {$diff_left + 0.29}]] $y1 [side_x [expr {$diff_right - 0.29}]] [expr {$y1 + 0.13}]
-
-        # Join the tap and both diffusion columns on the node's bar
-        set columns {}
-        foreach x [list [expr {$diff_left + 0.145}] [expr {$diff_right - 0.145}]] {
-            eu::rect pdc [side_x [expr {$x - 0.085}]] [expr {$y0 + 0.06}] [side_x [expr {$x + 0.085}]] [expr {$y1 - 0.06}]
-            eu::rect li [side_x [expr {$x - 0.085}]] [expr {$y0 - 0.02}] [side_x [expr {$x + 0.085}]] [expr {$y1 + 0.02}]
-            eu::rect mcon [side_x [expr {$x - 0.085}]] [expr {$y0 + 0.12}] [side_x [expr {$x + 0.085}]] [expr {$y1 - 0.12}]
-            eu::rect m1 [side_x [expr {$x - 0.115}]] $y0 [side_x [expr {$x + 0.115}]] $y1
-            eu::via1 [side_x $x] $node_y
-            lappend columns [side_x $x]
-        }
-        set xa [side_x 0.35]
-        set xb [side_x [expr {$diff_right - 0.145}]]
-        eu::rect m2 $xa [expr {$node_y - 0.07}] $xb [expr {$node_y + 0.07}]
-        dict lappend bars $node [list $node_y [expr {min($xa, $xb) - 0.16}] [expr {max($xa, $xb) + 0.16}] [concat [list $xa] $columns]]
-
-        # Contact the gate below its outer end
-        set x [expr {$diff_left + 0.69}]
-        eu::rect poly [side_x [expr {$x - 0.185}]] [expr {$y0 - 0.49}] [side_x [expr {$x + 0.185}]] $y0
-        eu::rect pc [side_x [expr {$x - 0.085}]] [expr {$y0 - 0.41}] [side_x [expr {$x + 0.085}]] [expr {$y0 - 0.24}]
-        eu::rect li [side_x [expr {$x - 0.085}]] [expr {$y0 - 0.49}] [side_x [expr {$x + 0.085}]] [expr {$y0 - 0.16}]
-        eu::rect mcon [side_x [expr {$x - 0.085}]] [expr {$y0 - 0.41}] [side_x [expr {$x + 0.085}]] [expr {$y0 - 0.24}]
-        eu::via1 [side_x $x] $gate_y
-        dict lappend bars $gate [list $gate_y [expr {[side_x $x] - 0.16}] [expr {[side_x $x] + 0.16}]]
-        eu::spice "X[string toupper $side] $node $gate $node $node sky130_fd_pr__pfet_01v8 w=$w l=$l"
+    foreach side {a b} node [list $na $nb] gate [list $ga $gb] origin [list 0 $width] sign {1 -1} {
+        set cap [eu::tight_capacitor [string toupper $side] $node $gate $origin $sign $w $l $y1]
+        set xa [dict get $cap tap]
+        set xb [lindex [dict get $cap columns] end]
+        dict lappend bars $node [list $node_y [expr {min($xa, $xb) - 0.16}] [expr {max($xa, $xb) + 0.16}] [concat [list $xa] [dict get $cap columns]]]
+        set xg [dict get $cap gate]
+        dict lappend bars $gate [list $gate_y [expr {$xg - 0.16}] [expr {$xg + 0.16}]]
     }
     eu::label_bars [dict filter $bars script {net list} {expr {$net in [list $na $nb $ga $gb]}}]
     eu::write_cell $cell $bars vss

@@ -17,71 +17,25 @@ if {$drive_cq_l < 1 || $drive_cq_l > 100} {error "ed_drive: drive_cq_l $drive_cq
 # Draw the drive outputs light
 set eu::light {aop aon}
 
-# Map x on side A to the side being drawn
-proc at {x} {
-    return [expr {$::side_origin + $::side_sign * $x}]
-}
-
 # Draw two pMOS capacitors, A on the left and B mirrored on the right, gate on ga or gb and
-# source, drain and well on na or nb. Each well holds only its device and one tap, because
-# the well loads the drive output. The device is painted here, since the kit's generator
-# also draws the well round the poly ends.
+# source, drain and well on na or nb
 proc tight_couplers {cell w l nets} {
     dict with nets {}
     load $cell -silent
     eu::spice_reset
-    set diff_left 0.79
-    set diff_right [expr {$diff_left + $l + 0.58}]
-    set well_width [expr {$diff_right + 0.18}]
+    set well_width [eu::tight_capacitor_width $l]
     set gap 1.27
-    set y0 0.5
-    set y1 [expr {$y0 + $w}]
+    set y1 [expr {0.5 + $w}]
     set node_y [expr {$y1 - 0.2}]
-    set gate_y [expr {$y0 - 0.325}]
+    set gate_y [expr {0.5 - 0.325}]
     set bars [dict create]
-    foreach side {a b} node [list $na $nb] gate [list $ga $gb] {
-        set ::side_origin [expr {$side eq "b" ? 2 * $well_width + $gap : 0}]
-        set ::side_sign [expr {$side eq "b" ? -1 : 1}]
-
-        # Paint the well, the corner tap and the device. The step round the tap is the least
-        # n-well width tall.
-        eu::rect nwell [at [expr {$diff_left - 0.18}]] [expr {$y0 - 0.18}] [at $well_width] [expr {$y1 + 0.18}]
-        eu::rect nwell [at 0] [expr {$y1 - 0.66}] [at [expr {$diff_left - 0.18}]] [expr {$y1 + 0.18}]
-        eu::rect nsd [at 0.18] [expr {$y1 - 0.41}] [at 0.52] $y1
-        eu::rect nsc [at 0.265] [expr {$y1 - 0.29}] [at 0.435] [expr {$y1 - 0.12}]
-        eu::rect li [at 0.265] [expr {$y1 - 0.41}] [at 0.435] $y1
-        eu::rect mcon [at 0.265] [expr {$y1 - 0.29}] [at 0.435] [expr {$y1 - 0.12}]
-        eu::rect m1 [at 0.235] [expr {$y1 - 0.41}] [at 0.465] $y1
-        eu::via1 [at 0.35] $node_y
-        eu::rect pdiff [at $diff_left] $y0 [at $diff_right] $y1
-        eu::rect pfet [at [expr {$diff_left + 0.29}]] $y0 [at [expr {$diff_right - 0.29}]] $y1
-        eu::rect poly [at [expr {$diff_left + 0.29}]] [expr {$y0 - 0.13}] [at [expr {$diff_right - 0.29}]] $y0
-        eu::rect poly [at [expr {$diff_left + 0.29}]] $y1 [at [expr {$diff_right - 0.29}]] [expr {$y1 + 0.13}]
-
-        # Join the columns on the node's bar
-        set columns [list 0.35 [expr {$diff_left + 0.145}] [expr {$diff_right - 0.145}]]
-        foreach x [lrange $columns 1 end] {
-            eu::rect pdc [at [expr {$x - 0.085}]] [expr {$y0 + 0.06}] [at [expr {$x + 0.085}]] [expr {$y1 - 0.06}]
-            eu::rect li [at [expr {$x - 0.085}]] [expr {$y0 - 0.02}] [at [expr {$x + 0.085}]] [expr {$y1 + 0.02}]
-            eu::rect mcon [at [expr {$x - 0.085}]] [expr {$y0 + 0.12}] [at [expr {$x + 0.085}]] [expr {$y1 - 0.12}]
-            eu::rect m1 [at [expr {$x - 0.115}]] $y0 [at [expr {$x + 0.115}]] $y1
-            eu::via1 [at $x] $node_y
-        }
-        set xa [at [lindex $columns 0]]
-        set xb [at [lindex $columns end]]
-        eu::rect m2 $xa [expr {$node_y - 0.07}] $xb [expr {$node_y + 0.07}]
+    foreach side {a b} node [list $na $nb] gate [list $ga $gb] origin [list 0 [expr {2 * $well_width + $gap}]] sign {1 -1} {
+        set cap [eu::tight_capacitor [string toupper $side] $node $gate $origin $sign $w $l $y1]
+        set xa [dict get $cap tap]
+        set xb [lindex [dict get $cap columns] end]
         dict lappend bars $node [list $node_y [expr {min($xa, $xb) - 0.16}] [expr {max($xa, $xb) + 0.16}]]
-
-        # Contact the gate below its outer end
-        set x [expr {$diff_left + 0.29 + 0.4}]
-        eu::rect poly [at [expr {$x - 0.185}]] [expr {$y0 - 0.49}] [at [expr {$x + 0.185}]] $y0
-        eu::rect pc [at [expr {$x - 0.085}]] [expr {$y0 - 0.41}] [at [expr {$x + 0.085}]] [expr {$y0 - 0.24}]
-        eu::rect li [at [expr {$x - 0.085}]] [expr {$y0 - 0.49}] [at [expr {$x + 0.085}]] [expr {$y0 - 0.16}]
-        eu::rect mcon [at [expr {$x - 0.085}]] [expr {$y0 - 0.41}] [at [expr {$x + 0.085}]] [expr {$y0 - 0.24}]
-        eu::via1 [at $x] $gate_y
-        set xg [at $x]
+        set xg [dict get $cap gate]
         dict lappend bars $gate [list $gate_y [expr {$xg - 0.16}] [expr {$xg + 0.16}]]
-        eu::spice "X[string toupper $side] $node $gate $node $node sky130_fd_pr__pfet_01v8 w=$w l=$l"
     }
     eu::label_bars $bars
     eu::write_cell $cell $bars $na

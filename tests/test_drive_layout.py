@@ -1,33 +1,20 @@
 """Drive layout plan"""
 
+import importlib.util
 import os
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+# Draw with the layout plan tests' own runner
+_spec = importlib.util.spec_from_file_location("layout_plans", Path(__file__).with_name("test_layout_plans.py"))
+layout_plans = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(layout_plans)
 
 
 def draw(folder, changes):
-    """Run design/ed_drive.tcl on a copy whose sizes file has the changes; return its output."""
-    for part in ("design", "prim"):
-        (folder / part).mkdir()
-        for source in (ROOT / part).glob("*.tcl"):
-            (folder / part / source.name).write_text(source.read_text())
-    sizes = folder / "design/sizes.tcl"
-    lines = sizes.read_text().splitlines()
-    for name, value in changes.items():
-        assert any(line.startswith(f"set {name} ") for line in lines), name
-        lines = [f"set {name} {value}" if line.startswith(f"set {name} ") else line for line in lines]
-    sizes.write_text("\n".join(lines) + "\n")
-    work = folder / "mag"
-    work.mkdir()
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(folder / "design/ed_drive.tcl")],
-                         cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    return run.stdout + run.stderr
+    return layout_plans.draw(folder, "ed_drive", changes)
 
 
 # A size just past each limit, with the words of the refusal

@@ -234,6 +234,26 @@ def test_short_fingers_share_only_on_a_bridged_gate(tmp_path, call):
     assert float(message) == pytest.approx(WIDTHS[call])
 
 
+# The tight capacitor's contacts by hand: diffusion from 0.79 um to 0.79 + l + 0.58, columns
+# 0.145 um inside it, the tap at 0.35 um and the gate contact 0.69 um past the diffusion's edge
+TIGHT = {
+    "eu::tight_capacitor_width 10": "11.55",
+    "load t -silent; eu::tight_capacitor A n g 0 1 5 10 5.5": "tap 0.35 columns {0.935 11.225} gate 1.48",
+    "load t -silent; eu::tight_capacitor B n g 20 -1 5 10 5.5": "tap 19.65 columns {19.065 8.775} gate 18.52",
+}
+
+
+@pytest.mark.parametrize("call", TIGHT)
+def test_tight_capacitor_places_its_contacts(tmp_path, call):
+    print(f"drawing: {call}")
+    (caught, message), = generate(tmp_path, [call])
+    assert not caught, message
+    words = message.replace("{", " ").replace("}", " ").split()
+    want = TIGHT[call].replace("{", " ").replace("}", " ").split()
+    assert [w if w.isalpha() else pytest.approx(float(w)) for w in want] == \
+        [w if w.isalpha() else float(w) for w in words]
+
+
 @pytest.mark.parametrize("name, value, words", [
     ("dac_n_ref", "5", "four reference units, not 5"),
     ("dac_r_nseg", "3", "two segments per load, not 3"),

@@ -35,7 +35,7 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 
 | folder | contents |
 |---|---|
-| `prim/` | Magic Tcl primitive generators: transistor strips and rows, common-centroid pair, current mirror, well-isolated pMOS pair, resistor arrays, unit-current array, guard ring, and the stacking and trunk helpers of a cell |
+| `prim/` | Magic Tcl primitive generators: transistor strips and rows, common-centroid pair, current mirror, well-isolated pMOS pair, resistor arrays, unit-current array, guard ring, tight accumulation capacitor, and the stacking and trunk helpers of a cell |
 | `design/` | xschem schematics and symbols of `trim_dac`, `ed_core`, `ed_drive`, `ed_bias` and `wurx_detector`, the layout scripts of the cells, the sizes file `sizes.tcl` and the wiring and well estimates of the schematic runs `wiring.toml` |
 | `sizing/` | the sizing scripts of the DAC and of the core and bias, with their budgets |
 | `benches/` | ngspice testbenches and their post scripts |

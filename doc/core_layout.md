@@ -22,6 +22,7 @@ The groups are stacked bottom to top and centred on one vertical axis. Every net
 | `eu::mirror` | `prim/mirror.tcl` | ratioed mirror of two-finger units in rows, with a dummy at each row end |
 | `eu::isopair` | `prim/isopair.tcl` | two pMOS, each in its own n-well inside its own n-tap ring |
 | `eu::reschain` | `prim/reschain.tcl` | `res_high_po_0p35` strips in chains, joined alternately top and bottom, with dummies |
+| `eu::tight_capacitor` | `prim/tightcap.tcl` | a pMOS accumulation capacitor in a well that holds only the device and one tap |
 | `eu::guardring` | `prim/guardring.tcl` | a p-tap or n-tap ring as a cell of its own |
 | `eu::stack`, `eu::trunks` | `prim/place.tcl` | the stacking and the trunks of a cell |
 
@@ -67,7 +68,7 @@ The bleeding sits below the input pair, so that `out_p` and `out_n` run only fro
 
 The fixed bleed units `MBA` and `MBB` reuse the RF input. Their gates `gbp` and `gbn` are driven from `rf_p` and `rf_n` through the couplers `CBP` and `CBN`, and they take `pbias` through `RBBP` and `RBBN`. The well of each coupler is on its gate node, so the well, bars and trunks of `gbp` and `gbn` all divide the coupled signal. The three groups on these nets are therefore drawn next to each other and kept small.
 
-The group `cb` is drawn by `reuse_couplers` in `design/ed_core.tcl`. `CBP` sits on the left and `CBN` on the right as its mirror image, and the resistor array stands between them with a dummy at each end and one between the two resistors. Each coupler is painted rather than taken from the kit's generator, because the generator draws its well round the poly ends too. Its well holds only the device and one tap in the outer corner, which makes it 59.1 um2 against 112.8 um2 for a device of the same size in a tap ring (7.1 fF at the 0.12 fF/um2 of the kit's Magic technology file). The `gbp` and `gbn` ends of the resistors lie at the top of the array, and the couplers' node bars lie on the same track, so one via of each trunk serves both. The gate contact of each coupler is placed below its outer end, where the bar of `rf_p` or `rf_n` runs out to its trunk.
+The group `cb` is drawn by `reuse_couplers` in `design/ed_core.tcl`. `CBP` sits on the left and `CBN` on the right as its mirror image, and the resistor array stands between them with a dummy at each end and one between the two resistors. Each coupler is drawn by `eu::tight_capacitor` (`prim/tightcap.tcl`), the same generator that draws the drive's quad couplers, rather than by the kit's generator, which draws its well round the poly ends too. Its well holds only the device and one tap in the outer corner, which makes it 59.1 um2 against 112.8 um2 for a device of the same size in a tap ring (7.1 fF at the 0.12 fF/um2 of the kit's Magic technology file). The `gbp` and `gbn` ends of the resistors lie at the top of the array, and the couplers' node bars lie on the same track, so one via of each trunk serves both. The gate contact of each coupler is placed below its outer end, where the bar of `rf_p` or `rf_n` runs out to its trunk.
 
 The fixed units form the group `fixed` right above `cb`, in a ring only as wide as their rows. A gate bar spans the whole width of its ring. In an uncommitted draft of this layout the fixed units kept their rows in the 27.4 um bleed ring, and there the bars put 6.4 fF between `gbp` and `gbn` and 26 fF on each. The trunks of `gbp` and `gbn` run 2.4 um either side of the axis, on the tracks that `da` and `db` take only from the input pair upwards, so that no other trunk runs beside them. They are drawn before the other trunks and span 17 um, from the couplers to the upper gate bars of the fixed units.
 

@@ -83,4 +83,4 @@ The RF input figures belong to the whole slice as `rf_p` sees it, with the input
 
 ## Layout
 
-`design/ed_drive.tcl` draws the drive from the sizes file, with the primitives and trunks that the Core and bias layout note describes, and stacks its groups on one vertical axis. The quad couplers `CPQ` and `CNQ` sit at the bottom, mirrored about the axis, so that the quad gates leave the cell at once. Each coupler is painted in a small well of its own that holds only the device and one tap in its outer corner, because the well loads the drive output. The loads `RLP` and `RLN` stand beside the couplers, each in its own array with dummies, and each output bar runs from its load over its coupler. The loads keep clear of the quad gate trunks, which run 15.2 um either side of the axis in line with those of `ed_core`. The pair sits above the couplers as a common-centroid ABBA group in its own well on `asrc`, with its source bar between the two drain bars, and a metal2 lane above it joins the load rings to `vss`. The enable switch and the tail units follow in one n-well, the switch fingers sharing diffusion on the bridged gate `enb` and the tail units drawn as single fingers like every other copy of `pbias`. The gate bias resistors `RAP` and `RAN` share one array, and the input couplers `CAP` and `CAN` stand at the top, each in its own n-well ring.
+`design/ed_drive.tcl` draws the drive from the sizes file, with the primitives and trunks that the Core and bias layout note describes, and stacks its groups on one vertical axis. The quad couplers `CPQ` and `CNQ` sit at the bottom, mirrored about the axis, so that the quad gates leave the cell at once. Each coupler is drawn by `eu::tight_capacitor` (`prim/tightcap.tcl`) in a small well of its own that holds only the device and one tap in its outer corner, because the well loads the drive output. The loads `RLP` and `RLN` stand beside the couplers, each in its own array with dummies, and each output bar runs from its load over its coupler. The loads keep clear of the quad gate trunks, which run 15.2 um either side of the axis in line with those of `ed_core`. The pair sits above the couplers as a common-centroid ABBA group in its own well on `asrc`, with its source bar between the two drain bars, and a metal2 lane above it joins the load rings to `vss`. The enable switch and the tail units follow in one n-well, the switch fingers sharing diffusion on the bridged gate `enb` and the tail units drawn as single fingers like every other copy of `pbias`. The gate bias resistors `RAP` and `RAN` share one array, and the input couplers `CAP` and `CAN` stand at the top, each in its own n-well ring.
