@@ -3,17 +3,21 @@ Detector settling after enable with a 10 mV tone
 .param vdd=1.8
 .param vin=0.01 fin=405meg
 
-* Supply and code 32
+* Trim code and length of the enable run
+.param code=32 tstop=600n
+.csparam tstop_run={tstop}
+
+* Supply and the code's bits
 * The reference comes from a supply of its own, so vsupply carries only the vdd pin.
 vsupply vdd 0 {vdd}
 vref_supply vdd_ref 0 {vdd}
 iref vdd_ref ibias 5u
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
-vtrim5 trim5 0 {vdd}
+vtrim0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
+vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vtrim4 trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vtrim5 trim5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 
 * Hold enable high for the first run; the second run rewrites the pulse
 ven en 0 pulse({vdd} {vdd} 19.5n 1n 1n 1 2)
@@ -35,6 +39,7 @@ op
 let idd_op_ua = -1e6 * i(vsupply)
 echo "idd_op_ua = $&idd_op_ua" > settle.txt
 echo "t_en_s = 2e-08" >> settle.txt
+echo "t_stop_s = $&tstop_run" >> settle.txt
 tran 100p 300n 0 100p
 let vd = v(out_p) - v(out_n)
 let idd = -1e6 * i(vsupply)
@@ -45,7 +50,7 @@ echo "idd_tone_ua = $&idd_tone_ua" >> settle.txt
 
 * Start asleep and raise enable through 50 % at 20 ns
 alter @ven[pulse] = [ 0 $&supply 19.5n 1n 1n 1 2 ]
-tran 100p 600n 0 100p
+tran 100p $&tstop_run 0 100p
 let vd = v(out_p) - v(out_n)
 meas tran vd_sleep_v avg vd from=10n to=19n
 echo "vd_sleep_v = $&vd_sleep_v" >> settle.txt

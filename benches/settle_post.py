@@ -7,23 +7,31 @@ SCRIPT = "settle_post"
 VALUES_FILE = "settle.txt"
 WAVE_FILE = "settle_wave.txt"
 GATE_WAVE_FILE = "settle_gq_wave.txt"
-NAMES = ["vd_on_v", "vd_sleep_v", "t_en_s", "idd_op_ua", "idd_tone_ua"]
+NAMES = ["vd_on_v", "vd_sleep_v", "t_en_s", "t_stop_s", "idd_op_ua", "idd_tone_ua"]
 
 BAND = 0.1
-WINDOW_START_S = 500e-9
-WINDOW_END_S = 600e-9
+WINDOW_S = 100e-9
+SHORTEST_RUN_S = 600e-9
 WINDOW_LIMIT = 0.02
 IDD_LIMIT = 0.02
 GATE_BAND = 0.1
 GATE_DEVIATION_AFTER_S = 100e-9
 
-# Accept a wave that stops 1 ps short of 600 ns, since the printed time of the last point can round down
+# Accept a wave that stops 1 ps short of its run, since the printed time of the last point can round down
 END_SLACK_S = 1e-12
 
 
-def check_wave(wave, t_en):
-    if not 0 <= t_en < WINDOW_START_S:
-        raise BenchError(f"t_en_s is {t_en:g} s, but the enable edge must come between 0 and {WINDOW_START_S * 1e9:g} ns")
+def window(t_stop):
+    """The last 100 ns of the enable run, over which the output must be final."""
+    if not t_stop >= SHORTEST_RUN_S:
+        raise BenchError(f"t_stop_s is {t_stop:g} s, but the enable run must last at least {SHORTEST_RUN_S * 1e9:g} ns")
+    return t_stop - WINDOW_S, t_stop
+
+
+def check_wave(wave, t_en, t_stop):
+    window_start, window_end = window(t_stop)
+    if not 0 <= t_en < window_start:
+        raise BenchError(f"t_en_s is {t_en:g} s, but the enable edge must come between 0 and {window_start * 1e9:g} ns")
     if len(wave) < 2:
         raise BenchError(f"the wave has {len(wave)} point, too few to interpolate")
     for index in range(1, len(wave)):
@@ -31,8 +39,8 @@ def check_wave(wave, t_en):
             raise BenchError(f"the wave goes back in time at point {index + 1} ({wave[index][0]:g} s)")
     if wave[0][0] > t_en:
         raise BenchError(f"the wave starts at {wave[0][0] * 1e9:g} ns, after the enable edge at {t_en * 1e9:g} ns")
-    if wave[-1][0] < WINDOW_END_S - END_SLACK_S:
-        raise BenchError(f"the wave ends at {wave[-1][0] * 1e9:g} ns, short of {WINDOW_END_S * 1e9:g} ns")
+    if wave[-1][0] < window_end - END_SLACK_S:
+        raise BenchError(f"the wave ends at {wave[-1][0] * 1e9:g} ns, short of {window_end * 1e9:g} ns")
 
 
 def value_at(wave, time):
@@ -68,9 +76,9 @@ def settle_time(wave, t_en, final, band):
 
 
 def figures(values, wave):
-    vd_on, vd_sleep, t_en = values["vd_on_v"], values["vd_sleep_v"], values["t_en_s"]
+    vd_on, vd_sleep, t_en, t_stop = values["vd_on_v"], values["vd_sleep_v"], values["t_en_s"], values["t_stop_s"]
     idd_op, idd_tone = values["idd_op_ua"], values["idd_tone_ua"]
-    check_wave(wave, t_en)
+    check_wave(wave, t_en, t_stop)
 
     step = vd_on - vd_sleep
     if step == 0:
@@ -79,11 +87,12 @@ def figures(values, wave):
         raise BenchError("vd_on_v is 0, so the window error has no scale")
 
     # Check that the final value from the gain run is final
-    mean = window_mean(wave, WINDOW_START_S, min(WINDOW_END_S, wave[-1][0]))
+    window_start, window_end = window(t_stop)
+    mean = window_mean(wave, window_start, min(window_end, wave[-1][0]))
     window_error = abs(mean - vd_on) / abs(vd_on)
     if window_error > WINDOW_LIMIT:
         raise BenchError(
-            f"the mean over 500 ns to 600 ns is {mean * 1e3:.6g} mV, {window_error * 100:.3g} %"
+            f"the mean over {window_start * 1e9:g} ns to {window_end * 1e9:g} ns is {mean * 1e3:.6g} mV, {window_error * 100:.3g} %"
             f" {'above' if mean > vd_on else 'below'} vd_on {vd_on * 1e3:.6g} mV (limit {WINDOW_LIMIT * 100:g} %), so the output is not final yet")
 
     # Check that the tone does not shift the bias
@@ -104,15 +113,17 @@ def figures(values, wave):
     }
 
 
-def gate_figures(wave, t_en):
-    """Recovery of the quad gate after enable, against its own mean over 500 ns to 600 ns."""
+def gate_figures(wave, t_en, t_stop):
+    """Recovery of the quad gate after enable, against its own mean over the last 100 ns."""
     try:
-        check_wave(wave, t_en)
+        check_wave(wave, t_en, t_stop)
     except BenchError as error:
         raise BenchError(f"quad gate: {error}") from None
-    final = window_mean(wave, WINDOW_START_S, min(WINDOW_END_S, wave[-1][0]))
+    window_start, window_end = window(t_stop)
+    final = window_mean(wave, window_start, min(window_end, wave[-1][0]))
     if final == 0:
-        raise BenchError("the quad gate's mean over 500 ns to 600 ns is 0 V, so its band has no scale")
+        raise BenchError(
+            f"the quad gate's mean over {window_start * 1e9:g} ns to {window_end * 1e9:g} ns is 0 V, so its band has no scale")
 
     # Take the deviation from the interpolated point at the start, then every point after it
     start = t_en + GATE_DEVIATION_AFTER_S
@@ -134,7 +145,7 @@ def main():
     wave = read_columns(folder / WAVE_FILE, 2)
     print(f"{SCRIPT}: reading {folder / GATE_WAVE_FILE}")
     gate_wave = read_columns(folder / GATE_WAVE_FILE, 2)
-    print_figures(figures(values, wave) | gate_figures(gate_wave, values["t_en_s"]))
+    print_figures(figures(values, wave) | gate_figures(gate_wave, values["t_en_s"], values["t_stop_s"]))
 
 
 if __name__ == "__main__":

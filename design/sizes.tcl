@@ -17,6 +17,9 @@ set dac_sw_l 0.5
 set dac_inv_wn 0.5
 set dac_inv_wp 1.0
 set dac_inv_l 0.15
+set dac_enb_wn 0.75
+set dac_enb_wp 1.0
+set dac_cancel_w 19.0
 set dac_r_w 1.41
 set dac_r_l 3.6
 set dac_r_nseg 2

@@ -18,6 +18,8 @@ T {bit 3} 2060 -560 0 0 0.4 0.4 {layer=7}
 T {bit 4} 2700 -560 0 0 0.4 0.4 {layer=7}
 T {bit 5} 3340 -560 0 0 0.4 0.4 {layer=7}
 T {zero code} 3940 -560 0 0 0.4 0.4 {layer=7}
+T {Enable inverter: enb = not en} 3880 300 0 0 0.5 0.5 {layer=4}
+T {Charge-cancelling device MC} 4480 -60 0 0 0.5 0.5 {layer=4}
 N -520 -510 -520 -470 {lab=vdd}
 N -580 -440 -540 -440 {lab=vss}
 N -520 -410 -520 -370 {lab=rp1}
@@ -231,6 +233,22 @@ N -540 120 -500 120 {lab=iref}
 N -540 50 -540 120 {lab=iref}
 N -540 50 -460 50 {lab=iref}
 N -460 10 -460 50 {lab=iref}
+N 4020 370 4020 410 {lab=vdd}
+N 4020 440 4100 440 {lab=vdd}
+N 4020 630 4020 670 {lab=vss}
+N 4020 600 4100 600 {lab=vss}
+N 4020 470 4020 520 {lab=enb}
+N 4020 520 4020 570 {lab=enb}
+N 4020 520 4100 520 {lab=enb}
+N 3940 440 3980 440 {lab=en}
+N 3940 600 3980 600 {lab=en}
+N 3940 440 3940 520 {lab=en}
+N 3940 520 3940 600 {lab=en}
+N 3880 520 3940 520 {lab=en}
+N 4660 50 4660 90 {lab=enb}
+N 4660 150 4660 190 {lab=enb}
+N 4580 120 4620 120 {lab=iref}
+N 4660 120 4740 120 {lab=vss}
 C {iopin.sym} -860 -560 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -860 -520 0 0 {name=p_vss lab=vss}
 C {ipin.sym} -880 -480 0 0 {name=p_en lab=en}
@@ -721,3 +739,37 @@ C {lab_pin.sym} -460 190 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 120 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -460 10 0 1 {name=l141 sig_type=std_logic lab=iref}
 C {title.sym} -960 780 0 0 {name=l0 author="trim_dac, detector slice"}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 440 0 0 {name=MIEP
+W=1.0
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 600 0 0 {name=MIEN
+W=0.75
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 4640 120 0 0 {name=MC
+W=19.0
+L=16
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 370 0 1 {name=l142 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4100 440 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 670 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4100 600 0 1 {name=l145 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4100 520 0 1 {name=l146 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3880 520 0 0 {name=l147 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4660 50 0 1 {name=l148 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4660 190 0 1 {name=l149 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4580 120 0 0 {name=l150 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 4740 120 0 1 {name=l151 sig_type=std_logic lab=vss}

@@ -3,8 +3,13 @@ source [file join [file dirname [info script]] layout_setup.tcl]
 
 if {$dac_n_ref != 4} {error "trim_dac: the row plan holds four reference units, not $dac_n_ref"}
 if {$dac_r_nseg != 2} {error "trim_dac: the load array holds two segments per load, not $dac_r_nseg"}
-foreach name {dac_sw_w dac_inv_wn dac_inv_wp} {
+foreach name {dac_sw_w dac_inv_wp dac_enb_wp} {
     if {[set $name] > 1.0} {error "trim_dac: the tail rows fit devices up to 1.0 um wide, not $name [set $name]"}
+}
+
+# An inverter nfet's gate via reaches its ring's metal1 above 0.85 um
+foreach name {dac_inv_wn dac_enb_wn} {
+    if {[set $name] > 0.85} {error "trim_dac: the inverter nfet row fits devices up to 0.85 um wide, not $name [set $name]"}
 }
 
 # Rows of the unit array, bottom to top, mirrored about the centre
@@ -17,6 +22,29 @@ set upper [concat [list [bitrow t1 $dac_w_bit1] [bitrow iref $dac_w_ref]] $outwa
 set lower [concat [list [list t0 $dac_w_bit0 tz $dac_w_zero] [bitrow iref $dac_w_ref]] $outward]
 set rows [concat [lreverse $lower] $upper]
 set trunks {t5 t4 t3 t2 t1 t0 tz iref}
+
+# Draw an inverter in a tail column, input on lane 2 and output on lane 3.
+# Returns the heights of its output vias, nfet first.
+proc inverter {name wn wp x lane2 lane3} {
+    global dac_inv_l y_min y_mip
+    set min [eu::mos nfet min_$name $wn $dac_inv_l $x $y_min 0]
+    set mip [eu::mos pfet mip_$name $wp $dac_inv_l $x $y_mip 0]
+    lassign [dict get $min s] a b c d
+    eu::rect m1 $a 1.0 $c $d
+    lassign [dict get $mip s] a b c d
+    eu::rect m1 $a 4.6 $c $d
+    set y_out {}
+    foreach dev [list $min $mip] {
+        lassign [dict get $dev d] a b c d
+        eu::rect m1 $a [expr {$b + 0.02}] [expr {$lane3 + 0.16}] [expr {$b + 0.34}]
+        eu::via1 $lane3 [expr {$b + 0.18}]
+        lappend y_out [expr {$b + 0.18}]
+        lassign [dict get $dev g] a b c d
+        eu::rect m1 [expr {($a + $c) / 2.0 - 0.16}] $b [expr {$lane2 + 0.16}] [expr {$b + 0.32}]
+        eu::via1 $lane2 [expr {$b + 0.16}]
+    }
+    return [list $y_out [expr {[lindex [dict get $min g] 1] + 0.16}]]
+}
 
 # Build the unit array and the load array
 set array [eu::unitarray trim_dac_units $dac_l $rows $trunks iref]
@@ -34,6 +62,7 @@ set y_mn 11.0
 set y_me 13.0
 set y_track0 16.5
 set track_pitch 0.8
+set y_enb 23.0
 set y_array 23.5
 
 # Place the unit array above the tails
@@ -83,6 +112,14 @@ foreach net $tails x $tail_x {
         eu::rect m1 $sx0 [expr {$y_bp - 0.16}] [expr {$lane1 + 0.16}] [expr {$y_bp + 0.16}]
         eu::via13 $lane1 $y_bp
         eu::rect m2 [expr {$lane1 - 0.16}] $y_source [expr {$lane1 + 0.16}] [expr {$y_track0 + 6 * $track_pitch}]
+
+        # Enable inverter: en from its bus down lane 2, enb up lane 3 to its track below the array
+        lassign [inverter en $dac_enb_wn $dac_enb_wp $x $lane2 $lane3] y_out y_gate
+        eu::rect m2 [expr {$lane2 - 0.16}] [expr {$y_gate - 0.16}] [expr {$lane2 + 0.16}] [expr {$y_en + 0.16}]
+        eu::via2 $lane2 $y_en
+        eu::rect m2 [expr {$lane3 - 0.16}] [expr {[lindex $y_out 0] - 0.16}] [expr {$lane3 + 0.16}] $y_enb
+        eu::via2 $lane3 $y_enb
+        set x_enb $lane3
         continue
     }
 
@@ -115,22 +152,7 @@ foreach net $tails x $tail_x {
     set y_gate_mp [expr {[lindex [dict get $mp g] 1] + 0.16}]
 
     # Inverter, trim in and complement out
-    set min [eu::mos nfet min_$net $dac_inv_wn $dac_inv_l $x $y_min 0]
-    set mip [eu::mos pfet mip_$net $dac_inv_wp $dac_inv_l $x $y_mip 0]
-    lassign [dict get $min s] a b c d
-    eu::rect m1 $a 1.0 $c $d
-    lassign [dict get $mip s] a b c d
-    eu::rect m1 $a 4.6 $c $d
-    set y_out {}
-    foreach dev [list $min $mip] {
-        lassign [dict get $dev d] a b c d
-        eu::rect m1 $a [expr {$b + 0.02}] [expr {$lane3 + 0.16}] [expr {$b + 0.34}]
-        eu::via1 $lane3 [expr {$b + 0.18}]
-        lappend y_out [expr {$b + 0.18}]
-        lassign [dict get $dev g] a b c d
-        eu::rect m1 [expr {($a + $c) / 2.0 - 0.16}] $b [expr {$lane2 + 0.16}] [expr {$b + 0.32}]
-        eu::via1 $lane2 [expr {$b + 0.16}]
-    }
+    lassign [inverter $net $dac_inv_wn $dac_inv_wp $x $lane2 $lane3] y_out
 
     # Lanes: tail node up to its track, trim from the pin, complement up to the pair
     eu::rect m2 [expr {$lane1 - 0.16}] $y_source [expr {$lane1 + 0.16}] [expr {$y_track0 + $bit * $track_pitch}]
@@ -165,6 +187,43 @@ foreach net {t0 t1 t2 t3 t4 t5 tz iref} {
     }
     incr k
 }
+
+# Charge-cancelling device right of the array, in a ring of its own strapped to the array's.
+# Its source and drain both sit on enb, so at enable its channel takes up the charge that
+# the unit drains push onto the gate line as they rise out of the triode region. The two
+# rings keep apart because contacts from both cells would overlap on a shared side.
+set array_right [dict get $array width]
+set ring_left [expr {$array_right + 0.74}]
+set mc [eu::mos nfet mc $dac_cancel_w $dac_l [expr {$ring_left + 0.7}] [expr {$y_array + 1.4}] 0]
+lassign [dict get $mc box] cx0 cy0 cx1 cy1
+set x_gate_riser [expr {$cx1 + 0.45}]
+eu::tapring ptap $ring_left [expr {$y_array + 0.34}] [expr {$x_gate_riser + 0.5}] [expr {$cy1 + 0.8}]
+eu::rect m1 [expr {$array_right - 0.34}] $y_array $ring_left [expr {$cy1 + 1.14}]
+
+# Join source and drain below the device and take enb up to them
+set y_bar [expr {$y_array + 0.75}]
+foreach side {s d} {
+    lassign [dict get $mc $side] a b c d
+    eu::rect m1 $a [expr {$y_bar - 0.15}] $c $b
+}
+eu::rect m1 [lindex [dict get $mc s] 0] [expr {$y_bar - 0.15}] [lindex [dict get $mc d] 2] [expr {$y_bar + 0.15}]
+set x_enb_riser [expr {$cx0 + 1.0}]
+eu::rect m3 [expr {$x_enb - 0.2}] [expr {$y_enb - 0.15}] [expr {$x_enb_riser + 0.2}] [expr {$y_enb + 0.15}]
+eu::via2 $x_enb_riser $y_enb
+eu::rect m2 [expr {$x_enb_riser - 0.16}] $y_enb [expr {$x_enb_riser + 0.16}] $y_bar
+eu::via1 $x_enb_riser $y_bar
+
+# Take the iref track on to a riser beside the device and over to its gate contact
+set y_iref [expr {$y_track0 + 7 * $track_pitch}]
+set x_iref_trunk [lindex $trunk_x [lsearch -exact $trunks iref]]
+eu::rect m3 $x_iref_trunk [expr {$y_iref - 0.15}] [expr {$x_gate_riser + 0.2}] [expr {$y_iref + 0.15}]
+eu::via2 $x_gate_riser $y_iref
+lassign [dict get $mc g] a b c d
+set gx [expr {($a + $c) / 2.0}]
+set gy [expr {($b + $d) / 2.0}]
+eu::rect m2 [expr {$x_gate_riser - 0.16}] $y_iref [expr {$x_gate_riser + 0.16}] [expr {$gy + 0.16}]
+eu::rect m2 $gx [expr {$gy - 0.16}] $x_gate_riser [expr {$gy + 0.16}]
+eu::via1 $gx $gy
 
 # Guard rings: switches, inverter nfets, inverter pfets in their n-well
 set ring_x0 [expr {[lindex $tail_x 0] - 1.0}]

@@ -59,7 +59,8 @@ SCHEMA = {
     "load": {"r_w": "positive", "nseg": "count", "l_min": "positive",
              "fit_lengths": "lengths", "drop_limit_mv": "positive"},
     "fixed": {"dac_sw_w": "positive", "dac_sw_l": "positive", "dac_inv_wn": "positive",
-              "dac_inv_wp": "positive", "dac_inv_l": "positive"},
+              "dac_inv_wp": "positive", "dac_inv_l": "positive", "dac_enb_wn": "positive",
+              "dac_enb_wp": "positive", "dac_cancel_w": "positive"},
     "dissertation": {"unit_ua": "positive", "total_ua": "positive",
                      "r_kohm": "positive", "diff_mv": "positive"},
 }

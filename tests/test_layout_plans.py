@@ -1,4 +1,4 @@
-"""Core and bias layouts refuse sizes their floorplans cannot draw"""
+"""Core, bias and DAC layouts refuse sizes their floorplans cannot draw"""
 
 import os
 import subprocess
@@ -57,8 +57,11 @@ REFUSED = [
     ("ed_bias", {"bias_vref_bot_l": 230}, "bias_vref_bot_l 230 um is no multiple of the 12 um strips"),
     ("ed_bias", {"bias_rkn_l": 0.4}, "strip length 0.4 um is below the kit's 0.5 um"),
     ("ed_bias", {"bias_rkp_l": "27u"}, "bias_rkp_l '27u' is no number"),
+    ("trim_dac", {"dac_enb_wn": 0.86}, "the inverter nfet row fits devices up to 0.85 um wide, not dac_enb_wn 0.86"),
+    ("trim_dac", {"dac_inv_wn": 1.0}, "the inverter nfet row fits devices up to 0.85 um wide, not dac_inv_wn 1.0"),
+    ("trim_dac", {"dac_enb_wp": 1.01}, "the tail rows fit devices up to 1.0 um wide, not dac_enb_wp 1.01"),
 ]
-DRAWN = ["ed_core", "ed_bias"]
+DRAWN = ["ed_core", "ed_bias", "trim_dac"]
 
 
 @pytest.fixture(scope="module")

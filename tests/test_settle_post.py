@@ -24,7 +24,7 @@ def run_script(folder):
 
 
 def values_with(**changes):
-    values = {"vd_on_v": 0.1, "vd_sleep_v": 0.0, "t_en_s": 20e-9, "idd_op_ua": 250.0, "idd_tone_ua": 251.0}
+    values = {"vd_on_v": 0.1, "vd_sleep_v": 0.0, "t_en_s": 20e-9, "t_stop_s": 600e-9, "idd_op_ua": 250.0, "idd_tone_ua": 251.0}
     values.update(changes)
     return values
 
@@ -153,6 +153,40 @@ def test_window_past_two_percent_fails(level, side):
         settle_post.figures(values_with(), wave)
 
 
+def test_long_run_takes_its_last_100_ns():
+    # A wave at 50 mV until 1 us and at 100 mV from 1.2 us is final over 2.9 us to 3 us of a 3 us run,
+    # and settles to 90 mV at 1000 + 200 x 40 / 50 = 1160 ns, 1140 ns after enable
+    wave = wave_ns([(0, 0.0), (20, 0.05), (1000, 0.05), (1200, 0.1), (3000, 0.1)])
+    result = settle_post.figures(values_with(t_stop_s=3e-6), wave)
+    assert result["window_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["settle_ns"] == pytest.approx(1140.0, abs=1e-6)
+    gate = settle_post.gate_figures(wave_ns([(0, 1.0), (20, 1.3), (1000, 1.3), (1200, 1.0), (3000, 1.0)]), 20e-9, 3e-6)
+    assert gate["gq_final_v"] == pytest.approx(1.0, abs=1e-12)
+
+
+def test_long_run_not_final_in_its_last_100_ns_fails():
+    # The same wave stopped at 1.1 us has a window of 1.0 us to 1.1 us with a mean of 62.5 mV
+    wave = wave_ns([(0, 0.0), (20, 0.05), (1000, 0.05), (1200, 0.1)])
+    with pytest.raises(BenchError, match="mean over 1000 ns to 1100 ns is 62.5 mV"):
+        settle_post.figures(values_with(t_stop_s=1.1e-6), wave)
+
+
+@pytest.mark.parametrize("t_stop, passes", [(600e-9, True), (599.999e-9, False), (0.0, False), (-600e-9, False)])
+def test_run_length_either_side_of_600_ns(t_stop, passes):
+    wave = wave_ns([(0, 0.0), (20, 0.0), (200, 0.1), (600, 0.1)])
+    if passes:
+        assert settle_post.figures(values_with(t_stop_s=t_stop), wave)["window_error_pct"] == pytest.approx(0, abs=1e-9)
+    else:
+        with pytest.raises(BenchError, match="the enable run must last at least 600 ns"):
+            settle_post.figures(values_with(t_stop_s=t_stop), wave)
+
+
+def test_wave_short_of_a_long_run_fails():
+    wave = wave_ns([(0, 0.0), (20, 0.0), (200, 0.1), (2999, 0.1)])
+    with pytest.raises(BenchError, match="short of 3000 ns"):
+        settle_post.figures(values_with(t_stop_s=3e-6), wave)
+
+
 def test_slow_bias_node_fails():
     # vd = 100 mV x (1 - 0.45 exp(-(t - 20 ns) / 1 us)) has a 500 ns to 600 ns mean of
     # 100 mV x (1 - 0.45 x 10 x (e^-0.48 - e^-0.58)) = 100 mV x (1 - 4.5 x 0.058885) = 73.50 mV, 26.50 % low
@@ -274,7 +308,7 @@ GATE_DEV_PCT = 13.0
 
 def test_gate_ramp_hand_calculation():
     wave = read_columns(CASES / "settle_gq_wave_ramp.txt", 2)
-    result = settle_post.gate_figures(wave, 20e-9)
+    result = settle_post.gate_figures(wave, 20e-9, 600e-9)
     print(result)
     assert result["gq_settle_ns"] == pytest.approx(GATE_SETTLE_NS, abs=1e-6)
     assert result["gq_dev_pct"] == pytest.approx(GATE_DEV_PCT, abs=1e-9)
@@ -285,7 +319,7 @@ def test_gate_ramp_hand_calculation():
 def test_gate_settle_either_side_of_row(settle_ns):
     # A fall from 1.3 V at 20 ns to 1.0 V enters the 1.1 V edge at two thirds of its length
     wave = wave_ns([(0, 1.0), (20, 1.3), (20 + settle_ns * 1.5, 1.0), (600, 1.0)])
-    result = settle_post.gate_figures(wave, 20e-9)
+    result = settle_post.gate_figures(wave, 20e-9, 600e-9)
     print(f"gq_settle_ns {result['gq_settle_ns']:.6f}")
     assert result["gq_settle_ns"] == pytest.approx(settle_ns, abs=1e-6)
 
@@ -293,7 +327,7 @@ def test_gate_settle_either_side_of_row(settle_ns):
 @pytest.mark.parametrize("first, second", [(1.06, 0.92), (0.92, 1.06)])
 def test_gate_deviation_takes_the_largest_in_either_order(first, second):
     wave = wave_ns([(0, 1.0), (20, 1.0), (150, first), (200, 1.0), (250, second), (300, 1.0), (600, 1.0)])
-    result = settle_post.gate_figures(wave, 20e-9)
+    result = settle_post.gate_figures(wave, 20e-9, 600e-9)
     print(result)
     assert result["gq_dev_pct"] == pytest.approx(8.0, abs=1e-9)
     assert result["gq_settle_ns"] == 0.0
@@ -306,14 +340,14 @@ def test_gate_deviation_takes_the_largest_in_either_order(first, second):
     ([(0, 1.0), (20, 1.0), (121, 1.0), (122, 1.2), (124, 1.0), (600, 1.0)], 20.0),
 ])
 def test_gate_deviation_starts_100_ns_after_enable(points, dev_pct):
-    result = settle_post.gate_figures(wave_ns(points), 20e-9)
+    result = settle_post.gate_figures(wave_ns(points), 20e-9, 600e-9)
     print(result)
     assert result["gq_dev_pct"] == pytest.approx(dev_pct, abs=1e-9)
 
 
 def test_gate_below_zero_settles_the_same_way():
     wave = read_columns(CASES / "settle_gq_wave_ramp.txt", 2)
-    result = settle_post.gate_figures([(time, -value) for time, value in wave], 20e-9)
+    result = settle_post.gate_figures([(time, -value) for time, value in wave], 20e-9, 600e-9)
     assert result["gq_settle_ns"] == pytest.approx(GATE_SETTLE_NS, abs=1e-6)
     assert result["gq_dev_pct"] == pytest.approx(GATE_DEV_PCT, abs=1e-9)
     assert result["gq_final_v"] == pytest.approx(-1.0, abs=1e-12)
@@ -326,7 +360,7 @@ def test_gate_below_zero_settles_the_same_way():
 def test_bad_gate_wave_fails(name, message):
     wave = read_columns(CASES / name, 2)
     with pytest.raises(BenchError, match=message):
-        settle_post.gate_figures(wave, 20e-9)
+        settle_post.gate_figures(wave, 20e-9, 600e-9)
 
 
 # The script as signoff runs it
@@ -374,7 +408,8 @@ def test_script_fails_on_bad_gate_wave(tmp_path, values_name, wave_name, gate_na
     ("settle_idd_shift.txt", "settle_wave_ramp.txt", "supply current moves from 250 uA to 256 uA"),
     ("settle_no_step.txt", "settle_wave_ramp.txt", "no step to settle"),
     ("settle_missing_value.txt", "settle_wave_ramp.txt", "has no value for t_en_s"),
-    ("settle_garbled.txt", "settle_wave_ramp.txt", "line 5: expected 'name = number'"),
+    ("settle_missing_stop.txt", "settle_wave_ramp.txt", "has no value for t_stop_s"),
+    ("settle_garbled.txt", "settle_wave_ramp.txt", "line 6: expected 'name = number'"),
     ("settle_ramp.txt", "settle_wave_short.txt", "short of 600 ns"),
     ("settle_ramp.txt", "settle_wave_late.txt", "after the enable edge"),
     ("settle_ramp.txt", "settle_wave_garbled.txt", "line 7: expected 2 numbers, found 3"),

@@ -54,7 +54,7 @@ def slow_wave_cases():
     for time_ps in slow_wave_times_ps():
         vd = 0.0 if time_ps < 20_000 else 0.1 * (1 - 0.45 * math.exp(-(time_ps - 20_000) / 1e6))
         rows.append(f" {time_ps * 1e-12:.9e}  {vd:.9e}")
-    values = ["vd_on_v = 0.1", "vd_sleep_v = 0", "t_en_s = 20e-9", "idd_op_ua = 250", "idd_tone_ua = 251"]
+    values = ["vd_on_v = 0.1", "vd_sleep_v = 0", "t_en_s = 20e-9", "t_stop_s = 600e-9", "idd_op_ua = 250", "idd_tone_ua = 251"]
     return {"settle_slow.txt": values, "settle_wave_slow.txt": rows}
 
 

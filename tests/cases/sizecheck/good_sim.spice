@@ -84,6 +84,9 @@ XMEZ bulk_p en tz vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.75 nf=1 ad='int((nf+1)/
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMUZ tz iref vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMIEP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMIEN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 m=1
+XMC enb iref enb vss sky130_fd_pr__nfet_01v8 L=8 W=9 nf=1 m=1
 XMR iref iref vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=2 m=2
 .ends

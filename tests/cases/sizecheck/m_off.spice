@@ -44,5 +44,8 @@ XMIP5 trimb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 m=1
 XMIN5 trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
 XMEZ bulk_p en tz vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.75 nf=1 m=1
 XMUZ tz iref vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.84 nf=1 m=1
+XMIEP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.9 nf=1 m=1
+XMIEN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 m=1
+XMC enb iref enb vss sky130_fd_pr__nfet_01v8 L=8 W=9 nf=1 m=1
 XMR iref iref vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.84 nf=1 m=2
 .ends

@@ -20,3 +20,6 @@ set dac_inv_l 0.15
 set dac_r_w 0.69
 set dac_r_l 5.5
 set dac_r_nseg 3
+set dac_enb_wn 0.65
+set dac_enb_wp 0.9
+set dac_cancel_w 9
