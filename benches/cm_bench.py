@@ -54,7 +54,7 @@ def enable_figures(values, wave):
     vdd, final, sleep, t_en = values["vdd_v"], values["cm_op_v"], values["cm_sleep_v"], values["t_en_s"]
     if not vdd > 0:
         raise BenchError(f"vdd_v is {vdd:g} V, but the supply must be positive")
-    check_wave(wave, t_en)
+    check_wave(wave, t_en, WINDOW_END_S)
 
     step = final - sleep
     if step == 0:

@@ -34,17 +34,20 @@ cload_n out_n 0 50f
 set num_threads=1
 let supply = @vsupply[dc]
 
-* Repeat the gain run for the final value and the supply current
+* Hold enable high for a run as long as the enable run, whose last 100 ns give the final
+* value and the supply current. The operating point is no final value, because the tone's
+* rectified output takes hundreds of nanoseconds to build up through the slow bias nodes.
 op
 let idd_op_ua = -1e6 * i(vsupply)
 echo "idd_op_ua = $&idd_op_ua" > settle.txt
 echo "t_en_s = 2e-08" >> settle.txt
 echo "t_stop_s = $&tstop_run" >> settle.txt
-tran 100p 300n 0 100p
+tran 100p $&tstop_run 0 100p
+let t_final = tstop_run - 100e-9
 let vd = v(out_p) - v(out_n)
 let idd = -1e6 * i(vsupply)
-meas tran vd_on_v avg vd from=200n to=300n
-meas tran idd_tone_ua avg idd from=200n to=300n
+meas tran vd_on_v avg vd from=$&t_final to=$&tstop_run
+meas tran idd_tone_ua avg idd from=$&t_final to=$&tstop_run
 echo "vd_on_v = $&vd_on_v" >> settle.txt
 echo "idd_tone_ua = $&idd_tone_ua" >> settle.txt
 

@@ -86,7 +86,7 @@ def figures(values, wave):
     if vd_on == 0:
         raise BenchError("vd_on_v is 0, so the window error has no scale")
 
-    # Check that the final value from the gain run is final
+    # Check that the enable run ends at the final value of the run with enable held high
     window_start, window_end = window(t_stop)
     mean = window_mean(wave, window_start, min(window_end, wave[-1][0]))
     window_error = abs(mean - vd_on) / abs(vd_on)
