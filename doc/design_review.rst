@@ -119,11 +119,16 @@ Findings R1 to R10
        corner bench at code 32 cannot see.
      - medium
      - The DAC reference diode and unit gate node stay biased in sleep, and
-       only the tails are switched (the Trim DAC design note, section
-       Circuit).
-     - One ``settle`` run in ``make mc`` at the sample with the largest
-       untrimmed offset, at its best code (not built yet).
-     - in the design
+       only the tails are switched. The charge that the unit drains release
+       onto the gate line at enable is taken up by ``MC`` (the Trim DAC design
+       note, section Enable and sleep).
+     - The ``settling_codes`` row at codes 0 and 63 and the
+       ``settling_dac_line`` row, at every corner. One ``settle`` run in
+       ``make mc`` at the sample with the largest untrimmed offset, at its
+       best code, is not built yet.
+     - met after extraction: 190.7 ns to 220.3 ns at codes 0 and 63, and the
+       line within 2.40 mV of its enabled level 300 ns after enable
+       (``signoff run`` at commit ca6287e). The ``make mc`` run is open.
    * - R8
      - Without a zero code the 64 levels are odd multiples of ``Rdac Iu``, so
        a part with no mismatch reads half a step. At the ``ff`` crossing with
@@ -257,7 +262,7 @@ give the figures of the extracted slice in the sign-off run on commit 63a76b1.
        that row passes
 
 
-Findings R16 to R27
+Findings R16 to R28
 -------------------
 
 The third review (R16 to R21) read the revised plan and its studies, and the
@@ -448,3 +453,11 @@ another run.
      - met on the schematic with wiring and wells: 252.9 uA for the tail and
        the drive and 314.8 uA with the DAC at ``tt`` (``make sizes`` at commit
        1f7f4ee), and 310.6 uA to 317.1 uA at 1.8 V over the corners
+   * - R28
+     - Settling after enable was run at code 32 only, where the DAC's gate
+       line kick cancels between the wells. Codes 0 and 63 settled in up to
+       1.7 us.
+     - high
+     - ``MC`` cancels the released charge.
+     - ``settling_codes``
+     - met after extraction

@@ -52,7 +52,7 @@ The schematic netlists are LVS netlists without diffusion areas. `make netlist` 
 
 ## Working on a bench
 
-While you design, `signoff sim signoff/detector.toml dac --corner tt` runs one bench on the extracted layout and prints all that it prints, and `--schematic` runs it on the schematic instead. The schematic carries no wiring and no n-well capacitance, so design figures come from the wired schematic: `make wired` adds the capacitors of `design/wiring.toml` to a copy of the netlist, and `-D schem=build/wired/{cell}.spice --schematic` simulates it. `python3 scripts/offset_groups.py build/wired/wurx_detector.spice` gives the untrimmed offset sigma with the mismatch of one device group at a time (about 10 minutes on 8 cores for 200 draws). Add `--samples 0` to leave out mismatch, and `-D merged=` to simulate Magic's own extraction with its fingers apart in place of the merged one. The slice benches are `gain`, `gaintrim`, `bandwidth`, `settle`, `supply`, `trim`, `curve`, `coupler` and `cm`. The `cm` bench is a command that breaks the common-mode loop in a copy of the netlist (`doc/cm_loop.md`). Two probes run outside the sign-off run: `make coupler-crossing` runs the coupler probe at the `ss` cold crossing, and `benches/am_check.sp` is the amplitude-modulated cross-check of the bandwidth (`doc/core_runs.md` says how it was run).
+While you design, `signoff sim signoff/detector.toml dac --corner tt` runs one bench on the extracted layout and prints all that it prints, and `--schematic` runs it on the schematic instead. The schematic carries no wiring and no n-well capacitance, so design figures come from the wired schematic: `make wired` adds the capacitors of `design/wiring.toml` to a copy of the netlist, and `-D schem=build/wired/{cell}.spice --schematic` simulates it. `python3 scripts/offset_groups.py build/wired/wurx_detector.spice` gives the untrimmed offset sigma with the mismatch of one device group at a time (about 10 minutes on 8 cores for 200 draws). Add `--samples 0` to leave out mismatch, and `-D merged=` to simulate Magic's own extraction with its fingers apart in place of the merged one. The slice benches are `gain`, `gaintrim`, `bandwidth`, `settle`, `supply`, `trim`, `curve`, `coupler` and `cm`, and `dac` and `dac_enable` run the DAC alone. The `settle` bench runs at code 32 for 600 ns unless you give it another code and run length, for example `--at code=63 --at tstop=3u`. The `cm` bench is a command that breaks the common-mode loop in a copy of the netlist (`doc/cm_loop.md`). Two probes run outside the sign-off run: `make coupler-crossing` runs the coupler probe at the `ss` cold crossing, and `benches/am_check.sp` is the amplitude-modulated cross-check of the bandwidth (`doc/core_runs.md` says how it was run).
 
 ## Layout
 

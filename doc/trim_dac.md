@@ -32,6 +32,9 @@ Each device below uses the size of the same name in `design/sizes.tcl`.
 | `MIP<i>` inverter | pfet_01v8, `dac_inv_wp` / `dac_inv_l` | `trimb<i>` | `trim<i>` | `vdd` | `vdd` | 1 |
 | `MUZ` zero-code unit | nfet_01v8, `dac_w_zero` / `dac_l` | `tz` | `iref` | `vss` | `vss` | 1 |
 | `MEZ` its enable switch | nfet_01v8, `dac_sw_w` / `dac_sw_l` | `bulk_p` | `en` | `tz` | `vss` | 1 |
+| `MIEN` enable inverter | nfet_01v8, `dac_enb_wn` / `dac_inv_l` | `enb` | `en` | `vss` | `vss` | 1 |
+| `MIEP` enable inverter | pfet_01v8, `dac_enb_wp` / `dac_inv_l` | `enb` | `en` | `vdd` | `vdd` | 1 |
+| `MC` charge-cancelling device | nfet_01v8, `dac_cancel_w` / `dac_l` | `enb` | `iref` | `enb` | `vss` | 1 |
 | `RP` load of `bulk_p` | res_high_po, `dac_r_w` / `dac_r_l` | `vdd` to `bulk_p` | | | body `vss` | `dac_r_nseg` in series |
 | `RN` load of `bulk_n` | res_high_po, `dac_r_w` / `dac_r_l` | `vdd` to `bulk_n` | | | body `vss` | `dac_r_nseg` in series |
 
@@ -39,7 +42,25 @@ All nfet_01v8 devices have `nf` = 1. The index `i` runs from 0 to 5.
 
 A set bit steers its current into the `bulk_n` load, which pulls `bulk_n` down. The zero-code unit always flows into the `bulk_p` load, so the two loads carry `64 - code` and `code` units and their sum does not depend on the code. Note that this places the extra unit on the `bulk_p` side. The architecture's formula, with its zero at code 32, needs it there when a set bit steers into `bulk_n`, and its sentence that names the `bulk_n` resistor contradicts that formula.
 
-The reference diode and the shared gate node `iref` stay biased while `en` is low, and only the tails are cut. A sleeping DAC therefore still draws `iref`, and both wells rest at `vdd`.
+## Enable and sleep
+
+While `en` is low, the enable switches `ME0` to `ME5` and `MEZ` cut the tails, and both wells rest at `vdd`. The reference diode and the unit gate line `iref` stay biased, so the line need not be recharged at enable. A sleeping DAC therefore still draws `iref`.
+
+In sleep each unit's drain `t<i>` falls to `vss`, and the unit sits in the triode region with its channel fully formed. When `en` rises, the drains are pulled back up and the channels pinch off at the drain end. The charge that the 65 long units release then lifts the gate line, which the four-unit reference diode restores only with a time constant of about 0.9 us (7.9 pF on the enabled line against the diode's 1/gm of 113 kOhm, from an operating point and an AC run of the DAC schematic at `tt` with 0.81 uA into `iref`, not kept as a testbench). Every unit current would run high for microseconds. At code 32 the two wells carry equal currents and the error cancels in their difference, but at codes near 0 and 63 the output would creep far beyond the 300 ns settling limit.
+
+`MC` cancels that charge. It is an nfet at the unit length whose source and drain both sit on `enb`, which the inverter `MIEN`/`MIEP` makes from `en`. In sleep `enb` is high, so `MC` has no channel. At enable `enb` falls, and `MC`'s channel forms from the gate line's charge, about as much as the units release. Both charges are inversion charge of the same kind of device at the same gate voltage, so they track over process, supply and temperature. The `dac_enable` bench runs the DAC alone at code 63 with 0.81 uA into `iref` and prints the line's distance from its enabled level 300 ns after enable (`line_step_mv`, row `settling_dac_line`, at most 3 mV, which moves each unit current by about 3 %). The width of `MC` was chosen on the extracted DAC, where the wiring between the tail tracks and the gate line adds to the units' charge. The inverter's nfet is the widest that the inverter row takes.
+
+| corner | line 300 ns after enable (mV) | largest swing after enable (mV) |
+|---|---|---|
+| `tt` | 0.83 | 44.0 |
+| `ss_hot` | 1.16 | 39.9 |
+| `ff_cold` | 2.40 | 46.9 |
+| `fs` | 0.36 | 44.6 |
+| `sf` | 1.99 | 43.5 |
+| `ss`, 1.62 V, -40 C | 0.24 | 39.7 |
+| `ff`, 1.98 V, 85 C | 2.05 | 48.1 |
+
+The line swings by 40 mV to 48 mV for the few nanoseconds in which the two edges differ, and is back within 2.4 mV of its enabled level 300 ns after enable. The figures come from `signoff sim signoff/detector.toml dac_enable` on the extracted DAC at commit ca6287e, the last two rows with `--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=85`. The slice's settling at codes 0 and 63 is in the Detector slice user guide, section Results.
 
 ## Sizing
 
@@ -73,7 +94,6 @@ These figures come from `signoff run signoff/detector.toml` on the extracted lay
 | DAC supply current at code 32, `iref` excluded | 15.96 uA to 16.13 uA | `ss_hot` to `ff_cold` |
 | well step (LSB) | 0.892 mV at `tt`, 1.026 mV at `ss_hot`, 0.760 mV at `ff_cold` | |
 | `V(bulk_p) - V(bulk_n)` at code 32 | -0.045 mV at `tt` | |
-| layout area | 5139 um2 | |
 | DAC sleep current, `iref` excluded, code 32 | 0.3 nA to 10 nA | `sf` to `fs` |
 
 The sleep figures come from `signoff sim signoff/detector.toml dac --samples 0` at commit 30f2ff9, which runs the same testbench at the five corners on the extracted layout and then puts the DAC to sleep. Both wells then sit within 0.2 uV of `vdd`. The reference current `iref` (1 uA) keeps flowing in sleep, and the slice's datasheet must add it to the sleep current.
@@ -88,4 +108,6 @@ Two figures were compared with a second simulation. The well step that the sizin
 
 The unit and reference devices form one unit-current array (`prim/unitarray.tcl`) of two columns and 34 rows. Both units of a row belong to the same bit, and the rows are mirrored about the array centre, so every bit has its centroid on the centre line except bit 1, bit 0 and the zero-code unit, whose rows are the two centre rows. Each MSB row alternates with a row of a lower bit. A ring of dummy devices with gate, source and drain on `vss` surrounds the array, full-size dummy rows at top and bottom and short dummies at the row ends. The drains run on metal2 trunks down the gap between the columns, where a p-tap strip keeps every unit within the kit's 15 um latch-up distance of a tap.
 
-The two loads form one matched resistor array (`prim/resarray.tcl`) of six res_high_po_1p41 strips in the order dummy, `RP`, `RN`, `RN`, `RP`, dummy. The switches and inverters are placed in columns below the array, one column for each tail, and the switches, the inverter nfets and the inverter pfets each sit inside their own guard ring. The enable and bulk lines run across all tails on metal3.
+The two loads form one matched resistor array (`prim/resarray.tcl`) of six res_high_po_1p41 strips in the order dummy, `RP`, `RN`, `RN`, `RP`, dummy. The switches and inverters are placed in columns below the array, one column for each tail, and the switches, the inverter nfets and the inverter pfets each sit inside their own guard ring. The enable inverter takes the zero-code column, which has no steering pair. The enable and bulk lines run across all tails on metal3.
+
+`MC` is a single finger beside the array, inside a p-tap ring of its own that is strapped in metal1 to the array's ring. The two rings keep 0.4 um apart, because contacts from both cells would otherwise overlap on a shared side. `enb` runs on metal3 from the enable inverter to a bar below `MC` that joins its source and drain, and the `iref` track continues on metal3 to a riser beside `MC` that lands on its gate contact. The layout measures 6402.7 um2 (`signoff run` at commit 149e757).

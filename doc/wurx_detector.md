@@ -30,7 +30,7 @@ The load wells `bulk_p` and `bulk_n` and the common-mode sense node `cm` are lab
 | left, top | `ed_drive`, 47.0 um by 78.2 um, on the core's axis and 1.5 um above it |
 | middle | a channel of metal3 tracks, one a net, for the nets shared by two or more cells |
 | right, bottom | `ed_bias`, 30.7 um by 152.3 um |
-| right, top | `trim_dac`, 52.9 um by 97.2 um, placed upside down so that its trim inputs face the top edge |
+| right, top | `trim_dac`, 65.9 um by 97.2 um, placed upside down so that its trim inputs face the top edge |
 
 The drive sits on top of the core because the core's quad gate trunks run from the quad up to its gate bias resistors near the top edge. With both cells on one axis, `gqp` and `gqn` are mirror images of each other. Each rises from the top of the core's trunk in metal4 over the core's input couplers, where metal4 couples less to the couplers' gates than metal3 does, and drops onto the drive's trunk, which the drive places 15.2 um from the axis like the core. Should the two trunks come apart, the metal4 takes a jog halfway up the gap between the cells. The RF trunks of the core and the drive are joined with short metal3 jogs in the same gap, and `rf_p` and `rf_n` leave from the drive's trunks.
 
@@ -45,9 +45,9 @@ Each connection to the channel runs in metal4 from a via3 on the cell's trunk or
 | `rf_p`, `rf_n` | top, on the drive's trunks | metal3 |
 | `trim0` to `trim5` | top, on the DAC's own pins | metal2 |
 
-`gqp` and `gqn` are labelled in the top cell on their jogs, like `cm`, `bulk_p` and `bulk_n`, so that testbenches can probe them. Every nMOS group of every cell sits in its own p-tap ring and every n-well other than the quad couplers' in its own n-tap ring. The bias and the DAC start 18 um right of the core and the drive, beyond the channel. The slice measures 118.9 um by 433.6 um (51,556 um2).
+`gqp` and `gqn` are labelled in the top cell on their jogs, like `cm`, `bulk_p` and `bulk_n`, so that testbenches can probe them. Every nMOS group of every cell sits in its own p-tap ring and every n-well other than the quad couplers' in its own n-tap ring. The bias and the DAC start 18 um right of the core and the drive, beyond the channel. The slice measures 131.9 um by 433.6 um (57,192 um2).
 
-All sizes here and the wiring capacitance below come from `make layout merged` and `signoff run signoff/detector.toml --only drc,lvs,pex` at commit 2e40afb, where all five cells pass DRC, LVS and extraction. The capacitance is summed with `scripts/net_caps.py` over Magic's extraction:
+The sizes of the DAC and the slice come from `signoff run signoff/detector.toml` at commit 149e757, and the other sizes and the wiring capacitance below from `make layout merged` and `signoff run signoff/detector.toml --only drc,lvs,pex` at commit 2e40afb. All five cells pass DRC, LVS and extraction in both runs. The capacitance is summed with `scripts/net_caps.py` over Magic's extraction:
 
 | net | in its own cell (fF) | in the slice (fF) |
 |---|---|---|
@@ -60,26 +60,29 @@ Of each drive output's wiring, 7.3 fF goes to the substrate inside the coupler c
 
 Feed `ibias` from a 5 uA source of its own, outside the `vdd` pin's current. Drive `rf_p` and `rf_n` at `vdd` in DC with the RF in opposite phase. Hold the trim code while the slice is enabled, and find the code with the smallest `|out_p - out_n|` with no input. The trim range is about plus or minus 175 mV at the output in steps of about 5.6 mV at `tt` after extraction. In sleep the slice draws about 25 uA from `vdd`, because the bias lines stay charged, besides the 5 uA of `ibias`.
 
-After `en` rises, the differential output settles within 207 ns at every corner and the output common mode within 130 ns (see Results), so a comparator behind the slice must not sample in the first 210 ns.
+After `en` rises, the differential output settles within 221 ns at codes 0, 32 and 63 at every corner, and within 248 ns at the `ff` crossing at 85 C and 1.98 V. The output common mode settles within 131 ns (see Results). A comparator behind the slice must therefore not sample in the first 250 ns, at whatever code the part is trimmed to. Other codes are not run. The DAC's share of the settling error grows with the code's distance from 32, so the two end codes bound it.
 
 ## Results
 
-All figures are from `signoff run signoff/detector.toml` on commit 41a9b46, on the extracted slice with its parallel fingers joined (Magic extraction with wiring capacitance, no wire resistance, section Merged extraction). A bold figure misses its limit. The same rows on the schematic with wiring and wells are in Detector core runs on the schematic, section Revised core with wiring and wells.
+All figures are from `signoff run signoff/detector.toml` on commit ca6287e, on the extracted slice with its parallel fingers joined (Magic extraction with wiring capacitance, no wire resistance, section Merged extraction). A bold figure misses its limit. The same rows on the schematic with wiring and wells are in Detector core runs on the schematic, section Revised core with wiring and wells.
 
 | row | figure | `tt` | `ss_hot` | `ff_cold` | `fs` | `sf` | limit |
 |---|---|---|---|---|---|---|---|
 | `conv_gain` | gain at 10 mV, 405 MHz (dB) | 30.61 | 26.86 | 33.69 | 30.45 | 30.74 | at least 21 |
 | `bandwidth` | output bandwidth (MHz) | 3.66 | 3.47 | 4.23 | 3.67 | 3.65 | at least 3 |
 | `bandwidth_margin` | the same, own margin row (MHz) | 3.66 | 3.47 | 4.23 | 3.67 | 3.65 | at least 3.3 |
-| `settling` | differential settling after enable (ns) | 200.5 | 206.7 | 202.9 | 195.6 | 203.0 | at most 300 |
-| `settling_margin` | the same, own margin row (ns) | **200.5** | **206.7** | **202.9** | 195.6 | **203.0** | at most 200 |
-| `settling_quad_gate` | quad gate within 10 % after enable (ns) | 92.3 | 85.0 | 23.4 | 89.7 | 92.2 | at most 100 |
+| `settling` | differential settling after enable, code 32 (ns) | 200.5 | 210.4 | 201.7 | 195.7 | 203.0 | at most 300 |
+| `settling_margin` | the same, own margin row (ns) | **200.5** | **210.4** | **201.7** | 195.7 | **203.0** | at most 200 |
+| `settling_codes` | the same at code 0 (ns) | 193.1 | 209.2 | 193.2 | 190.7 | 193.2 | at most 300 |
+| `settling_codes` | the same at code 63 (ns) | 212.9 | 210.5 | 212.9 | 203.0 | 220.3 | at most 300 |
+| `settling_dac_line` | DAC unit gate line 300 ns after enable (mV) | 0.83 | 1.16 | 2.40 | 0.36 | 2.00 | at most 3 |
+| `settling_quad_gate` | quad gate within 10 % after enable (ns) | 92.4 | 85.1 | 23.3 | 89.8 | 92.3 | at most 100 |
 | `supply_current` | current into `vdd` at 1.8 V (uA) | 314.5 | 315.7 | 310.3 | 316.7 | 312.3 | at most 325 |
 | `offset_corners` | offset at the best code, no mismatch (mV) | 0.28 | 0.25 | 0.28 | 0.31 | 0.25 | at most 5 |
 | `offset_step` | largest trim step (mV) | 5.56 | 4.86 | 5.53 | 6.12 | 5.03 | at most 6.5 |
 | `dac_dnl_corners` | DAC DNL, no mismatch (LSB) | 0.095 | 0.103 | 0.094 | 0.096 | 0.094 | at most 0.5 |
 | `cm_level` | output common mode (of `vdd`) | 0.689 | 0.680 | 0.693 | 0.693 | 0.683 | 0.61 to 0.72 |
-| `cm_settle_ns` | common-mode settling after enable (ns) | 99.3 | **130.2** | **116.2** | 98.9 | 93.2 | at most 100 |
+| `cm_settle_ns` | common-mode settling after enable (ns) | 99.7 | **130.6** | **116.6** | 99.5 | 93.8 | at most 100 |
 | `cm_phase_margin_deg` | common-mode loop phase margin (degrees) | 73.4 | 62.6 | 89.1 | 69.1 | 77.0 | at least 60 |
 | `coupler_input_ff` | input coupler `CP1` (fF) | 1557 | 1477 | 1613 | 1538 | 1574 | at least 1411 |
 | `coupler_drive_ff` | drive coupler `CAP` (fF) | 1665 | 1655 | 1668 | 1664 | 1666 | at least 1411 |
@@ -88,18 +91,20 @@ All figures are from `signoff run signoff/detector.toml` on commit 41a9b46, on t
 | `square_law` (stretch) | square-law deviation (dB) | 0.33 | 0.31 | 0.35 | | | at most 1 |
 | `band_flatness` (stretch) | gain spread over 401 MHz to 406 MHz (dB) | 0.19 | 0.22 | 0.14 | | | at most 0.5 |
 
-The mismatch rows run 40 samples at `tt`.
+The `settle` bench runs at code 32 for 600 ns, and the `settling_codes` row repeats it at codes 0 and 63 for 2 us. Its final value is the mean over the last 100 ns of a run of the same length with `en` held high. The gain bench's 300 ns run, which the specification names as the final value, is still 1.7 % short of final at code 63 and `ss_hot` (71.57 mV in the sign-off run at commit 149e757 against 72.83 mV at commit ca6287e, on the same layout). At the two crossings the slice settles in 205.5 ns (code 0) and 199.2 ns (code 63) with `ss` devices at -40 C and 1.62 V, and in 193.2 ns and 247.4 ns with `ff` devices at 85 C and 1.98 V (`signoff sim signoff/detector.toml settle --at code=0,63 --at tstop=2u` with `--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=85`, commit ca6287e). The DAC's own part of the settling is in the Trim DAC design note, section Enable and sleep.
+
+The mismatch rows run 40 samples at `tt`. The kit draws mismatch per device in netlist order, so the DAC devices added at commit 149e757 redraw every later sample, and single samples do not compare with runs before it.
 
 | row | figure | least | worst | limit |
 |---|---|---|---|---|
-| `offset` | offset at the best code (mV) | 0.03 | **80.0** (sample 11), 7 of 40 outside | at most 5 |
-| `conv_gain_mc` | gain at the trimmed code (dB) | 31.19 (best, sample 35) | 29.54 (sample 12) | at least 21 |
-| `dac_dnl` | DAC DNL (LSB) | 0.015 | 0.249 (sample 8) | at most 0.5 |
-| `dac_inl` (stretch) | DAC INL (LSB) | 0.015 | 0.136 (sample 8) | at most 0.5 |
+| `offset` | offset at the best code (mV) | 0.03 | **142.2** (sample 37), 6 of 40 outside | at most 5 |
+| `conv_gain_mc` | gain at the trimmed code (dB) | 31.27 (best, sample 14) | 29.87 (sample 12) | at least 21 |
+| `dac_dnl` | DAC DNL (LSB) | 0.029 | 0.272 (sample 8) | at most 0.5 |
+| `dac_inl` (stretch) | DAC INL (LSB) | 0.027 | 0.136 (sample 8) | at most 0.5 |
 
-The slice measures 118.9 um by 433.6 um, 51,556 um2, against the stretch goal of 20,000 um2.
+The slice measures 131.9 um by 433.6 um, 57,192 um2, against the stretch goal of 20,000 um2.
 
-Every binding row but the offset is met at every corner after extraction. The offset misses at 7 of 40 samples, because the untrimmed offset sigma (105.3 mV over 300 draws of the wired schematic) is about twice what the trim span covers. The quad's threshold mismatch gives 96.5 % of it, and the recorded attempts against it are in `doc/offset_levers.md`. Two own rows miss after extraction while they hold on the wired schematic: the differential settling reads 196 ns to 207 ns against the 200 ns margin (182 ns to 193 ns on the schematic), and the common mode settles in 116 ns at `ff_cold` and 130 ns at `ss_hot` against 100 ns (33 ns to 78 ns on the schematic). Both stand in `signoff/pending`.
+Every binding row but the offset is met at every corner after extraction. The offset misses at 6 of 40 samples, because the untrimmed offset sigma (105.3 mV over 300 draws of the wired schematic) is about twice what the trim span covers. The quad's threshold mismatch gives 96.5 % of it, and the recorded attempts against it are in `doc/offset_levers.md`. Two own rows miss after extraction while they hold on the wired schematic: the differential settling at code 32 reads 196 ns to 210 ns against the 200 ns margin (182 ns to 193 ns on the schematic), and the common mode settles in 117 ns at `ff_cold` and 131 ns at `ss_hot` against 100 ns (33 ns to 78 ns on the schematic). Both stand in `signoff/pending`.
 
 ## Quad current
 
