@@ -60,7 +60,7 @@ In sleep each unit's drain `t<i>` falls to `vss`, and the unit sits in the triod
 | `ss`, 1.62 V, -40 C | 0.24 | 39.7 |
 | `ff`, 1.98 V, 85 C | 2.05 | 48.1 |
 
-The line swings by 40 mV to 48 mV for the few nanoseconds in which the two edges differ, and is back within 2.4 mV of its enabled level 300 ns after enable. The figures come from `signoff sim signoff/detector.toml dac_enable` on the extracted DAC at commit ca6287e, the last two rows with `--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=85`. The slice's settling at codes 0 and 63 is in the Detector slice user guide, section Results.
+The line swings by 40 mV to 48 mV for the few nanoseconds in which the two edges differ, and is back within 2.4 mV of its enabled level 300 ns after enable. The figures come from `signoff sim signoff/detector.toml dac_enable` on the extracted DAC at commit ca6287e, the last two rows with `--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=85`. The slice's settling at codes 0 and 63 is in the Detector slice user guide, section Results. With `MC` shrunk to 0.42 um (fault `dac_cancel_shrunk`), the line stands 46.6 mV to 66.8 mV off its enabled level 300 ns after enable.
 
 ## Sizing
 

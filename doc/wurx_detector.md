@@ -140,14 +140,15 @@ The tail `MT` returns 257.7 uA of this to `vss` after extraction (256.9 uA in th
 
 ## Faults
 
-Each fault is a patch in `tests/faults/` that the sign-off run applies to a copy of the project, in the schematic and the layout alike, before it rebuilds the views and runs the one row it must fail. The figures are from `signoff run signoff/detector.toml --only faults` on commit 792f888. Each fault fails its row with a printed figure. `dac_msb_half`, `out_to_load_gate` and `outputs_swapped` count as caught, because their rows pass without the fault. `bulk_trim_open` does not count yet, because `spec:offset` already fails without it, and it stands in `signoff/pending` until that row passes.
+Each fault is a patch in `tests/faults/` that the sign-off run applies to a copy of the project, in the schematic and the layout alike, before it rebuilds the views and runs the one row it must fail. The figures of the first four are from `signoff run signoff/detector.toml` on commit ca6287e, and those of `dac_cancel_shrunk` from the same check run alone on the tree of commit 22205df with that fault added. Each fault fails its row with a printed figure. `dac_msb_half`, `out_to_load_gate`, `outputs_swapped` and `dac_cancel_shrunk` count as caught, because their rows pass without the fault. `bulk_trim_open` does not count yet, because `spec:offset` already fails without it, and it stands in `signoff/pending` until that row passes.
 
 | fault | what the patch does | must fail | figure |
 |---|---|---|---|
-| `dac_msb_half` | halves the width of the MSB's unit devices | `spec:dac_dnl` | 20.68 to 21.08 LSB over the 40 samples |
-| `bulk_trim_open` | opens the wire from the DAC's `bulk_p` to the load well of `out_p` | `spec:offset` | 692 mV to 854 mV over the 40 samples |
+| `dac_msb_half` | halves the width of the MSB's unit devices | `spec:dac_dnl` | 20.70 to 21.09 LSB over the 40 samples |
+| `bulk_trim_open` | opens the wire from the DAC's `bulk_p` to the load well of `out_p` | `spec:offset` | 705 mV to 855 mV over the 40 samples |
 | `out_to_load_gate` | shorts `out_p` to the load gate net `plg` | `spec:conv_gain` | -15.1 dB to 9.7 dB over the 5 corners |
 | `outputs_swapped` | swaps `out_p` and `out_n` at the core's pins | `spec:conv_gain` | -200 dB at every corner |
+| `dac_cancel_shrunk` | shrinks the DAC's charge-cancelling device `MC` from 19 um to 0.42 um | `spec:settling_dac_line` | 46.6 mV to 66.8 mV over the 5 corners |
 
 With the well of `out_p` open, the trim moves only the other load and the offset stays far outside the trim range. The trim bench then reads the output at the code nearest zero, because a part that cannot get near zero is read as it is (only a trim that moves under 1 mV a code and also comes within 1 mV of zero is refused, as a collapsed operating point). The short from `out_p` to `plg` makes the load of `out_p` a diode and its partner a mirror, and the common-mode loop fights the bias replica, so the gain collapses.
 
