@@ -29,7 +29,7 @@ Two commands do the rest:
 | `make` | builds every view from source in `build/` and signs it off with `signoff run signoff/detector.toml` |
 | `make test` | runs the unit tests, then the same build and sign-off, and prints each step's wall time |
 
-Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, view and fault that is not built or not met yet. `signoff run` exits 0 on `SIGNOFF OPEN`, so `make`, `make test` and CI pass while pending rows remain. On a clean clone of commit 6f42dac `.ci/run` took 35 minutes on eight cores and 123 CPU minutes, most of it in the DC sweeps of the trim benches (Detector slice note, section Run time), so two cores would now take about an hour. CI runs `.ci/run`, which installs the packages, prints `signoff/pending` and calls `make test`.
+Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, cell, view and fault that is not built or not met yet. `signoff run` exits 0 on `SIGNOFF OPEN`, so `make`, `make test` and CI pass while pending rows remain. On a clean clone of commit 84f32c0 `.ci/run` took 33 minutes on eight cores and 97 CPU minutes, most of it in the DC sweeps of the trim benches (Detector slice note, section Run time), so two cores would take about an hour. CI runs `.ci/run`, which installs the packages, prints `signoff/pending` and calls `make test`.
 
 ## Folders
 

@@ -154,7 +154,7 @@ With the well of `out_p` open, the trim moves only the other load and the offset
 
 ## Run time
 
-With the revised core, `.ci/run` on a clean clone of commit 6f42dac with an empty HOME, on eight cores, ended green with SIGNOFF OPEN in 35 min 19 s and 123 CPU minutes: unit tests 166 s (925 passed), build 47 s, sign-off run 1899 s (spec 1005 s, faults 893 s). The `trim` and `gaintrim` DC sweeps need gmin stepping at every code, so a merged `trim` run at a sample takes about 73 s against 3 s before, and a `gaintrim` run about 80 s against 14 s. The quad source nodes now sit between two cascoded current sources, and the quad current is their small difference, which the Newton steps do not find from the last code. With either cascode's gate tied to its rail, in a copy of the wired schematic, codes 30 to 34 need no gmin stepping (a hand run of the trim deck). The tables below are those of the first slice.
+With the revised core, `.ci/run` on a clean clone of commit 6f42dac with an empty HOME, on eight cores, ended green with SIGNOFF OPEN in 35 min 19 s and 123 CPU minutes: unit tests 166 s (925 passed), build 47 s, sign-off run 1899 s (spec 1005 s, faults 893 s). On commit 84f32c0, with the DAC's code rows and a fifth fault, the same run took 32 min 56 s and 97 CPU minutes: unit tests 83 s (940 passed), build 26 s, sign-off run 1863 s (spec 524 s, faults 1337 s). The five faults run at once on one core each, so the 40 trim samples of `bulk_trim_open` set the length of the fault phase. The `trim` and `gaintrim` DC sweeps need gmin stepping at every code, so a merged `trim` run at a sample takes about 73 s against 3 s before, and a `gaintrim` run about 80 s against 14 s. The quad source nodes now sit between two cascoded current sources, and the quad current is their small difference, which the Newton steps do not find from the last code. With either cascode's gate tied to its rail, in a copy of the wired schematic, codes 30 to 34 need no gmin stepping (a hand run of the trim deck). The tables below are those of the first slice.
 
 Every bench runs one ngspice thread a run with a 100 ps step or coarser. On the extracted slice at `tt` the gain deck reads 17.999 dB with a 50 ps step and 17.957 dB with 100 ps, 0.04 dB apart, and a 200 ps step loses 0.18 dB (hand runs of the sign-off run's gain deck on commit c55ac46). The trim searches sweep all 64 codes in one DC run, starting from a node set at two thirds of `vdd` on both outputs, which spares gmin stepping at most codes. The `trim` deck also puts 1 TOhm from every node to ground, which lets the `bulk_trim_open` fault, whose well floats, converge.
 
