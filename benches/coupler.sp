@@ -69,7 +69,7 @@ let cq_ff = 1e15 * imag(i(vwell_q)) / (2 * pi * 405e6)
 print ratio_1 ratio_a ratio_q
 print c1_ff ca_ff cq_ff
 
-* Read the load that rf_p puts on the LNA tank, as a capacitance and a parallel resistance
+* Read the load on rf_p driven alone with rf_n held, as a capacitance and a parallel resistance
 let cin_rf_ff = -1e15 * imag(i(vrf_p)) / (2 * pi * 405e6)
 let rin_rf_kohm = -1e-3 / real(i(vrf_p))
 print cin_rf_ff rin_rf_kohm

@@ -262,7 +262,7 @@ give the figures of the extracted slice in the sign-off run on commit 63a76b1.
        that row passes
 
 
-Findings R16 to R28
+Findings R16 to R29
 -------------------
 
 The third review (R16 to R21) read the revised plan and its studies, and the
@@ -460,3 +460,11 @@ another run.
      - ``MC`` cancels the released charge.
      - ``settling_codes``, fault ``dac_cancel_shrunk``
      - met after extraction
+   * - R29
+     - The RF input load was given for ``rf_p`` alone, though the LNA drives
+       both pins, so the capacitance between them counts twice.
+     - minor
+     - The guides name the drive, and the tank is tuned on the extracted
+       slice.
+     - documents
+     - met

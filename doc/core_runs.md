@@ -64,7 +64,7 @@ The figure that decides the design is the offset sigma at `tt` over the signal a
 | `CAP`, drive input | 1655.5 to 1667.9 | 1.62 to 1.98 | at least 1411 fF and 0.5 V |
 | `CPQ`, quad | 384.3 to 398.1 | 0.77 to 0.83 | at least 352.75 fF and 0.5 V |
 
-The `coupler` bench reads each capacitance from a copy of the coupler biased at its levels in the slice. It also reads the single-ended magnitude of `v(gqn)` over `v(rf_p)` in the slice, 1.36 at `tt` and 1.22 at `ss_hot`, and the load that the slice puts on the RF pin `rf_p`. That load is 303.5 fF (`ss_hot`) to 319.3 fF (`ff_cold`), 309 fF at `tt`, with about 5.4 kOhm in parallel at `tt` (4.5 kOhm at `ff_cold`, 6.3 kOhm at `ss_hot`).
+The `coupler` bench reads each capacitance from a copy of the coupler biased at its levels in the slice. It also reads the single-ended magnitude of `v(gqn)` over `v(rf_p)` in the slice, 1.36 at `tt` and 1.22 at `ss_hot`, and the load on the RF pin `rf_p` when it is driven alone with `rf_n` held at AC ground. That load is 303.5 fF (`ss_hot`) to 319.3 fF (`ff_cold`), 309 fF at `tt`, with about 5.4 kOhm in parallel at `tt` (4.5 kOhm at `ff_cold`, 6.3 kOhm at `ss_hot`). It is not the load on the LNA's tank, because under differential drive the capacitance between the two pins counts twice (Detector slice user guide, section Ports).
 
 ### Crossing
 

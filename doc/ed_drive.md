@@ -76,10 +76,10 @@ The figures come from two runs. The sizing script (`make sizes` at commit 1f7f4e
 | `CPQ` at 405 MHz | 384.3 fF to 398.1 fF | at least 352.75 fF (`coupler_quad_ff`) | wired run |
 | `CPQ` gate above well | 0.77 V to 0.83 V | at least 0.5 V (`coupler_quad_gw`) | wired run |
 | quad gate settling after enable | 15.8 ns (`ff_cold`) to 82.4 ns (`fs`) | at most 100 ns (`settling_quad_gate`) | wired run |
-| RF input capacitance per pin | 303.5 fF (`ss_hot`) to 319.3 fF (`ff_cold`), 309 fF at `tt` | | wired run, `coupler` bench |
-| RF input parallel resistance per pin | 6.3 kOhm (`ss_hot`), 5.4 kOhm (`tt`), 4.5 kOhm (`ff_cold`) | | wired run, `coupler` bench |
+| RF input capacitance of `rf_p` driven alone, `rf_n` held | 303.5 fF (`ss_hot`) to 319.3 fF (`ff_cold`), 309 fF at `tt` | | wired run, `coupler` bench |
+| RF input parallel resistance of `rf_p` driven alone, `rf_n` held | 6.3 kOhm (`ss_hot`), 5.4 kOhm (`tt`), 4.5 kOhm (`ff_cold`) | | wired run, `coupler` bench |
 
-The RF input figures belong to the whole slice as `rf_p` sees it, with the input couplers of the core and the drive and the reuse coupler on the pin. You should allow for them when you match the LNA's tank.
+The RF input figures belong to the whole slice as `rf_p` sees it when it is driven alone with `rf_n` held at AC ground, with the input couplers of the core and the drive and the reuse coupler on the pin. Under differential drive each pin loads the tank with more, because the capacitance between the two pins counts twice, so the LNA's tank must be tuned against the extracted slice driven differentially.
 
 ## Layout
 
