@@ -24,7 +24,7 @@ set rows [concat [lreverse $lower] $upper]
 set trunks {t5 t4 t3 t2 t1 t0 tz iref}
 
 # Draw an inverter in a tail column, input on lane 2 and output on lane 3.
-# Returns the heights of its output vias, nfet first.
+# Returns the heights of its output vias, nfet first, and of its nfet's gate via.
 proc inverter {name wn wp x lane2 lane3} {
     global dac_inv_l y_min y_mip
     set min [eu::mos nfet min_$name $wn $dac_inv_l $x $y_min 0]

@@ -454,8 +454,8 @@ another run.
        the drive and 314.8 uA with the DAC at ``tt`` (``make sizes`` at commit
        1f7f4ee), and 310.6 uA to 317.1 uA at 1.8 V over the corners
    * - R28
-     - Settling after enable was run at code 32 only, where the DAC's gate
-       line kick cancels. Codes 0 and 63 settled in up to 1.7 us.
+     - Settling was run at code 32 only, where the DAC's gate line kick
+       cancels. Codes 0 and 63 settled in up to 1.7 us at dab9f67.
      - high
      - ``MC`` cancels the released charge.
      - ``settling_codes``, fault ``dac_cancel_shrunk``

@@ -46,7 +46,7 @@ A set bit steers its current into the `bulk_n` load, which pulls `bulk_n` down. 
 
 While `en` is low, the enable switches `ME0` to `ME5` and `MEZ` cut the tails, and both wells rest at `vdd`. The reference diode and the unit gate line `iref` stay biased, so the line need not be recharged at enable. A sleeping DAC therefore still draws `iref`.
 
-In sleep each unit's drain `t<i>` falls to `vss`, and the unit sits in the triode region with its channel fully formed. When `en` rises, the drains are pulled back up and the channels pinch off at the drain end. The charge that the 64 long units release then lifts the gate line, which the four-unit reference diode restores only with a time constant of about 0.9 us (7.9 pF on the enabled line against the diode's 1/gm of 113 kOhm, from an operating point and an AC run of the DAC schematic at `tt` with 0.81 uA into `iref`, not kept as a testbench). Every unit current would run high for microseconds. At code 32 the two wells carry equal currents and the error cancels in their difference, but at codes near 0 and 63 the output would creep far beyond the 300 ns settling limit.
+In sleep each unit's drain `t<i>` falls to `vss`, and the unit sits in the triode region with its channel fully formed. When `en` rises, the drains are pulled back up and the channels pinch off at the drain end. The charge that the 64 long units release then lifts the gate line, which the four-unit reference diode restores only with a time constant of about 0.9 us (7.9 pF on the enabled line against the diode's 1/gm of 113 kOhm, from an operating point and an AC run of the DAC schematic of commit 149e757 at `tt` with 0.81 uA into `iref`, not kept as a testbench). Every unit current would run high for microseconds. At code 32 the two wells carry equal currents and the error cancels in their difference, but at codes near 0 and 63 the output would creep far beyond the 300 ns settling limit.
 
 `MC` cancels that charge. It is an nfet at the unit length whose source and drain both sit on `enb`, which the inverter `MIEN`/`MIEP` makes from `en`. In sleep `enb` is high, so `MC` has no channel. At enable `enb` falls, and `MC`'s channel forms from the gate line's charge, about as much as the units release. Both charges are inversion charge of the same kind of device at the same gate voltage, so they track over process, supply and temperature. The `dac_enable` bench runs the DAC alone at code 63 with 0.81 uA into `iref` and prints the line's distance from its enabled level 300 ns after enable (`line_step_mv`, row `settling_dac_line`, at most 3 mV, which moves each unit current by about 3 %). The width of `MC` was chosen on the extracted DAC, where the wiring between the tail tracks and the gate line adds to the units' charge. The inverter's 0.75 um nfet keeps below the 0.85 um that the inverter row takes, where its gate via would reach the ring.
 

@@ -14,7 +14,7 @@
 | `ibias` | input | 5 uA into the pin | reference current, sunk by a diode-connected nMOS in `ed_bias` |
 | `out_p`, `out_n` | output | common mode near 2/3 `vdd` | differential baseband output, 50 fF load each |
 
-The input range of 1 mV to 100 mV is the specification's. The `curve` bench steps the tone through 1 mV, 3.16 mV and 10 mV, and the gain bench was run once at 30 mV and 100 mV on the wired schematic (Detector core runs on the schematic, section Revised core with wiring and wells). The output compresses above about 10 mV and reaches about 1.15 V at 100 mV, and the gain curve over the whole range waits for its characterisation run (`characterisation:gain_curve` in `signoff/pending`). Driven alone with `rf_n` held at AC ground, `rf_p` presents about 310 fF (304 fF to 319 fF over the corners) with about 5.4 kOhm in parallel at `tt` on the wired schematic (`coupler` bench). The LNA drives both pins in opposite phase, and then each pin loads the tank with more, because the capacitance between the two pins counts twice. Tune the tank against the extracted slice driven differentially, not against these figures.
+The input range of 1 mV to 100 mV is the specification's. The `curve` bench steps the tone through 1 mV, 3.16 mV and 10 mV, and the gain bench was run once at 30 mV and 100 mV on the wired schematic (Detector core runs on the schematic, section Revised core with wiring and wells). The output compresses above about 10 mV and reaches about 1.15 V at 100 mV, and the gain curve over the whole range waits for its characterisation run (`characterisation:gain_curve` in `signoff/pending`). Driven alone with `rf_n` held at AC ground, `rf_p` presents about 310 fF (304 fF to 319 fF over the corners) with about 5.4 kOhm in parallel at `tt` on the wired schematic (`coupler` bench in the wired run of commit c445366, Detector core runs on the schematic, section Couplers and RF input). The LNA drives both pins in opposite phase, and then each pin loads the tank with more, because the capacitance between the two pins counts twice. Tune the tank against the extracted slice driven differentially, not against these figures.
 
 Polarity: a tone raises `out_p - out_n`. A rising code raises `V(bulk_p) - V(bulk_n)` and so lowers `out_p - out_n`. The gain benches print a gain of -200 dB when a tone lowers the output, so that a swapped connection fails the gain rows with a figure. The trim bench stops with an error when a rising code raises the output.
 
